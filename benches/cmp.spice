@@ -1,0 +1,50 @@
+fscv_cmp hysteresis, offset, decision time and current
+* ==============================================================================
+* cmp.spice  comparator trip points and decision time
+* ==============================================================================
+.param vth = {vdd/2}
+.param tc  = 390.625n
+.option reltol=1e-5
+
+vdd  vdd  0 {vdd}
+vss  vss  0 0
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n {tc/2-1n} {tc})
+rclk clk_s clk 100
+vinn inn_s 0 {vth}
+
+* source impedances of the channel: Vth from the filtered divider, the
+* integrator output behind its plate switch
+rinn inn_s inn 1.2meg
+cinn inn 0 30p
+rinp inp_s inp 5k
+cinp inp 0 50f
+
+* slow triangle of +-15 mV over 600 cycles each way, then a +-20 mV square
+vinp inp_s 0 pwl(0 {vth-15m} {600*tc} {vth+15m} {1200*tc} {vth-15m}
++             {1200*tc+1n} {vth+20m} {1201*tc} {vth+20m} {1201*tc+1n} {vth-20m}
++             {1202*tc} {vth-20m} {1202*tc+1n} {vth+20m} {1203*tc} {vth+20m} {1203*tc+1n} {vth-20m})
+
+xdut vdd vss inp inn clk q fscv_cmp
+cload q 0 10f
+
+.control
+set num_threads=1
+let tc = 390.625e-9
+let t_turn = 600*tc
+let t_end = 1200*tc
+let t_sq = 1202*tc
+tran 5n 470.3125u
+let half = v(vdd)[0]/2
+meas tran v_up   find v(inp_s) when v(q)=$&half rise=1 from=20u
+meas tran v_down find v(inp_s) when v(q)=$&half fall=1 from=$&t_turn
+meas tran t_clk  when v(clk)=$&half fall=1 from=$&t_sq
+meas tran t_q    when v(q)=$&half cross=1 from=$&t_clk
+meas tran i_avg  avg i(vdd) from=0 to=$&t_end
+meas tran v_th   find v(inn_s) at=1u
+let hyst_mv     = 1000*(v_up - v_down)
+let offset_mv   = 1000*((v_up + v_down)/2 - v_th)
+let decision_ns = 1e9*(t_q - t_clk)
+let idd_ua      = -1e6*i_avg
+print hyst_mv offset_mv decision_ns idd_ua
+.endc
+.end

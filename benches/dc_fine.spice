@@ -1,0 +1,78 @@
+fscv whole channel, fine range, DC input at DAC code zero
+* ==============================================================================
+* dc_fine.spice  fine-range DC reading of the whole channel
+* ==============================================================================
+* Starts in hold with the input flowing, converts a discarded frame and reads
+* the second one, which is the first with valid high.
+.param coarse = 0
+.param iin    = 10n
+.param code   = 0
+.param ida    = 0
+.param tclk   = 390.625n
+.param trst   = {128*tclk}
+.param tstart = {(trst/tclk + 2.5)*tclk}
+.param fs     = {coarse > 0.5 ? 175n : 40n}
+.param lsb    = {coarse > 0.5 ? 350n/256 : 80n/512}
+.param nfr    = {coarse > 0.5 ? 256 : 512}
+.param tend   = {tstart + 2*nfr*tclk + tclk}
+.param rip1   = 0
+.param rip2   = 0
+.param trip   = 1
+.include $ROOT/benches/fixture.spice
+.tran 50n {tend}
+
+* fine range, window on at code_ox, no triangle; a background of code x 80 nA
+* is drawn from WE so that the residual is iin
+ibg   we 0 {code*80n}
+vtri  vtri    0 0
+vcrs  coarse  0 0
+vwox  win_ox  0 {vdd}
+vwrd  win_red 0 0
+vco4  cox4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vco3  cox3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vco2  cox2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vco1  cox1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vco0  cox0 0 {vdd*(code - 2*floor(code/2))}
+vcr4  crd4 0 0
+vcr3  crd3 0 0
+vcr2  crd2 0 0
+vcr1  crd1 0 0
+vcr0  crd0 0 0
+
+* figures the decoder needs
+vp_t0  p_t0  0 {tstart}
+vp_nfr p_nfr 0 {nfr}
+vp_lsb p_lsb 0 {lsb}
+vp_fs  p_fs  0 {fs}
+vp_iin p_iin 0 {iin}
+vp_ida p_ida 0 {ida}
+
+.control
+set num_threads=1
+set xtrtol=7
+save vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida we vcm xchan.xafe.out vrail1#branch vrail2#branch
+run
+
+* frame codes are decoded by tools/frames.tcl from this table
+set wr_singlescale
+set wr_vecnames
+wrdata frames.txt vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida
+
+let tclk = 390.625e-9
+let t0   = v(p_t0)[0]
+let nfr  = v(p_nfr)[0]
+let ta = t0 + 40*tclk
+let tb = t0 + nfr*tclk
+let te = t0 + 2*nfr*tclk
+meas tran x_min   min v(we) from=$&ta to=$&te
+meas tran x_max   max v(we) from=$&ta to=$&te
+meas tran vcm_avg avg v(vcm) from=$&ta to=$&te
+meas tran out_min min v(xchan.xafe.out) from=$&ta to=$&te
+meas tran out_max max v(xchan.xafe.out) from=$&ta to=$&te
+meas tran i_vdd   avg vrail1#branch from=$&tb to=$&te
+meas tran i_vdd3  avg vrail2#branch from=$&tb to=$&te
+let x_vcm_max_mv = 1000*max(abs(x_max - vcm_avg), abs(x_min - vcm_avg))
+let supply_ua    = -1e6*(i_vdd + i_vdd3)
+print x_vcm_max_mv out_min out_max supply_ua
+.endc
+.end

@@ -1,0 +1,78 @@
+fscv whole channel, supply ripple on vdd or vdd3 during a fine conversion
+* ==============================================================================
+* ripple.spice  mean fine code under a 50 mVpp 1 MHz rail square
+* ==============================================================================
+* rail = 1: sink array at code_red 13 and the square on vdd; rail = 2: source
+* array at code_ox 13 and the square on vdd3. The bench current leaves 10 nA,
+* signed so that the de-integration reference comes from the same side as the
+* array. One run: a discarded frame, a reference frame and a frame under the
+* square.
+.param rail   = 2
+.param coarse = 0
+.param tclk   = 390.625n
+.param trst   = {128*tclk}
+.param ida    = 0
+.param lsb    = {80n/512}
+.param fs     = {40n}
+.param nfr    = 512
+.param tstart = {(trst/tclk + 2.5)*tclk}
+.param trip   = {tstart + 2*nfr*tclk}
+.param tend   = {tstart + 3*nfr*tclk + tclk}
+.param rip1   = {rail < 1.5 ? 50m : 0}
+.param rip2   = {rail > 1.5 ? 50m : 0}
+.param isub   = 1.04u
+.param iin    = {rail < 1.5 ? isub + 10n : -isub - 10n}
+.include $ROOT/benches/fixture.spice
+.tran 50n {tend}
+
+* fine range, no triangle, code 13 on the array of the rail under test
+vtri  vtri    0 0
+vcrs  coarse  0 0
+vwox  win_ox  0 {rail > 1.5 ? vdd : 0}
+vwrd  win_red 0 {rail < 1.5 ? vdd : 0}
+vco4  cox4 0 0
+vco3  cox3 0 {vdd}
+vco2  cox2 0 {vdd}
+vco1  cox1 0 0
+vco0  cox0 0 {vdd}
+vcr4  crd4 0 0
+vcr3  crd3 0 {vdd}
+vcr2  crd2 0 {vdd}
+vcr1  crd1 0 0
+vcr0  crd0 0 {vdd}
+
+* figures the decoder needs
+vp_t0  p_t0  0 {tstart}
+vp_nfr p_nfr 0 {nfr}
+vp_lsb p_lsb 0 {lsb}
+vp_fs  p_fs  0 {fs}
+vp_iin p_iin 0 {iin}
+vp_ida p_ida 0 {ida}
+
+.control
+set num_threads=1
+set xtrtol=7
+save vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida we vcm vrail1#branch vrail2#branch
+run
+
+* frame codes are decoded by tools/frames.tcl from this table
+set wr_singlescale
+set wr_vecnames
+wrdata frames.txt vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida
+
+let tclk = 390.625e-9
+let t0   = v(p_t0)[0]
+let nfr  = v(p_nfr)[0]
+let ta = t0 + 32*tclk
+let tb = t0 + nfr*tclk
+let te = t0 + 3*nfr*tclk
+meas tran x_min   min v(we) from=$&ta to=$&te
+meas tran x_max   max v(we) from=$&ta to=$&te
+meas tran vcm_avg avg v(vcm) from=$&ta to=$&te
+meas tran i_vdd   avg vrail1#branch from=$&tb to=$&te
+meas tran i_vdd3  avg vrail2#branch from=$&tb to=$&te
+let x_vcm_max_mv = 1000*max(abs(x_max - vcm_avg), abs(x_min - vcm_avg))
+let supply_ua    = -1e6*(i_vdd + i_vdd3)
+print x_vcm_max_mv supply_ua
+.endc
+.end

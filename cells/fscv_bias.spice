@@ -1,0 +1,170 @@
+* ==============================================================================
+* fscv_bias.spice  bias distribution, VCM and Vth divider, dump, reference
+* ==============================================================================
+* Every current is ratioed from iref in unit devices of one geometry, so the
+* de-integration ratio (80 nA or 350 nA against 1 uA) is set by unit counts
+* and cascodes and not by device sizes. The units are 64 um2 because the DAC
+* references copy this bank's flicker noise straight into X.
+.subckt fscv_bias vdd vdd3 vss iref vcm vth dump x ref_src_on ref_snk_on coarse
++ ib_int ib_ca ib_dac_src ib_dac_snk
+
+* reference input, 100 units of 10 nA, cascoded (iref pin sits at VGS)
+xm_ref_c       iref ncas nref_d vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_ref         nref_d iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* NMOS cascode gate, 100 nA into a long diode
+xm_ncas_d      ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* PMOS bank on vdd, 1 uA diode of 10 units
+xm_n_pd_c      pd_c ncas pd_n vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_n_pd        pd_n iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_p_diode     pd_c pd_c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_p_ncas      ncas pd_c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_p_int       ib_int pd_c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_p_dsnk      ib_dac_snk pd_c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* 1 uA sinks for the vdd3 blocks: the thin cascode matches the bank's Vds, the
+* thick one above it takes the pin voltage
+xm_n_ca        n_ca iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_c_ca        ib_ca vdd n_ca_c vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_cc_ca       n_ca_c ncas n_ca vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=100 mult=100 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_n_dsrc      n_dsrc iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_c_dsrc      ib_dac_src vdd n_dsrc_c vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_cc_dsrc     n_dsrc_c ncas n_dsrc vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=100 mult=100 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* de-integration sink, 8 units (80 nA) and 27 more for coarse (350 nA)
+xm_n_snk_f     snk_f_d iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_c_snk_f     snk_f ncas snk_f_d vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_n_snk_c     snk_c_d iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=27 mult=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_c_snk_c     snk_c ncas snk_c_d vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=27 mult=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sink steering, X or dump; small switches, because their channel charge
+* lands on X at every packet
+xm_s_snk_fx    x snk_on snk_f vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_s_snk_fd    dump snk_off snk_f vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_s_snk_cx    x snkc_on snk_c vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_s_snk_cd    dump snkc_off snk_c vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* vdd3 PMOS bank, 35 units (350 nA) from the NMOS bank, cascoded
+xm_n_src       src_n_d iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=35 mult=35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_nc_src      src_hv ncas src_n_d vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=35 mult=35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* thick-oxide cascode keeps the thin one below 1.8 V
+xm_hv_src      ph_g vdd src_hv vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_ph_diode_c  ph_g pcas ph_d vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=35 mult=35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_ph_diode    ph_d ph_g vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=35 mult=35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PMOS cascode gate, 80 nA into a long diode
+xm_n_pcas      pcas_n iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_c_pcas      pcas vdd pcas_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_pcas_d      pcas pcas vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* de-integration source, 8 units and 27 more for coarse
+xm_p_src_f     src_f_d ph_g vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_pc_src_f    src_f pcas src_f_d vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_p_src_c     src_c_d ph_g vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=27 mult=27 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_pc_src_c    src_c pcas src_c_d vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=27 mult=27 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* source steering, X or dump; the common node sits just above X, so 1.8 V
+* gates turn the far side off. Wells on vdd3 keep the node's capacitance low.
+xm_s_src_fx    x src_xg src_f vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_s_src_fd    dump src_dg src_f vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_s_src_cx    x srcc_xg src_c vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_s_src_cd    dump srcc_dg src_c vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* dump buffer, diamond follower from VCM, no loop; the wide pull-up offsets
+* its body effect, so dump sits within about 10 mV of VCM
+xm_dmp_i1      gn ph_g vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=50 mult=50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_dmp_in_p    vss vcm gn gn sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_dmp_in_n    vdd3 vcm gp vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_dmp_i2      gp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=50 mult=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_dmp_up      vdd3 gn dump vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 m=2 mult=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm_dmp_dn      vss gp dump dump sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* VCM = 7/9 vdd and Vth = 1/2 vdd from 18 equal 50 kOhm units (2 uA)
+xr_div01       vdd dv1 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div02       dv1 dv2 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div03       dv2 dv3 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div04       dv3 vcm_raw vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div05       vcm_raw dv5 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div06       dv5 dv6 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div07       dv6 dv7 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div08       dv7 dv8 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div09       dv8 vth_raw vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div10       vth_raw dv10 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div11       dv10 dv11 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div12       dv11 dv12 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div13       dv12 dv13 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div14       dv13 dv14 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div15       dv14 dv15 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div16       dv15 dv16 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div17       dv16 dv17 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_div18       dv17 vss vss sky130_fd_pr__res_high_po w=0.35 l=53
+
+* filters, 1 MOhm and 30 pF to 5 kHz or lower
+xr_vcm_f01     vcm_raw vcm_f1 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f02     vcm_f1 vcm_f2 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f03     vcm_f2 vcm_f3 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f04     vcm_f3 vcm_f4 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f05     vcm_f4 vcm_f5 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f06     vcm_f5 vcm_f6 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f07     vcm_f6 vcm_f7 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f08     vcm_f7 vcm_f8 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f09     vcm_f8 vcm_f9 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f10     vcm_f9 vcm_f10 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f11     vcm_f10 vcm_f11 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f12     vcm_f11 vcm_f12 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f13     vcm_f12 vcm_f13 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f14     vcm_f13 vcm_f14 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f15     vcm_f14 vcm_f15 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f16     vcm_f15 vcm_f16 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f17     vcm_f16 vcm_f17 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f18     vcm_f17 vcm_f18 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f19     vcm_f18 vcm_f19 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vcm_f20     vcm_f19 vcm vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f01     vth_raw vth_f1 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f02     vth_f1 vth_f2 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f03     vth_f2 vth_f3 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f04     vth_f3 vth_f4 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f05     vth_f4 vth_f5 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f06     vth_f5 vth_f6 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f07     vth_f6 vth_f7 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f08     vth_f7 vth_f8 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f09     vth_f8 vth_f9 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f10     vth_f9 vth_f10 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f11     vth_f10 vth_f11 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f12     vth_f11 vth_f12 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f13     vth_f12 vth_f13 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f14     vth_f13 vth_f14 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f15     vth_f14 vth_f15 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f16     vth_f15 vth_f16 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f17     vth_f16 vth_f17 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f18     vth_f17 vth_f18 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f19     vth_f18 vth_f19 vss sky130_fd_pr__res_high_po w=0.35 l=53
+xr_vth_f20     vth_f19 vth vss sky130_fd_pr__res_high_po w=0.35 l=53
+xc_vcm         vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=20 mult=20
+xc_vth         vth vss sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=20 mult=20
+
+* control inputs
+x_inv_src   ref_src_on src_xg     vdd vss fscv_bias_inv
+x_inv_src2  src_xg     src_dg     vdd vss fscv_bias_inv
+x_inv_snk   ref_snk_on snk_off    vdd vss fscv_bias_inv
+x_inv_snk2  snk_off    snk_on     vdd vss fscv_bias_inv
+x_inv_crs   coarse     coarse_b   vdd vss fscv_bias_inv
+x_inv_crs2  coarse_b   coarse_i   vdd vss fscv_bias_inv
+x_nand_src  src_dg     coarse_i   srcc_xg   vdd vss fscv_bias_nand
+x_inv_srcc  srcc_xg    srcc_dg    vdd vss fscv_bias_inv
+x_nand_snk  snk_on     coarse_i   snkc_off  vdd vss fscv_bias_nand
+x_inv_snkc  snkc_off   snkc_on    vdd vss fscv_bias_inv
+.ends fscv_bias
+
+.subckt fscv_bias_inv a y vdd vss
+xm_p y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_n y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+.ends fscv_bias_inv
+
+.subckt fscv_bias_nand a b y vdd vss
+xm_pa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_pb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_na y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_nb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends fscv_bias_nand

@@ -1,0 +1,118 @@
+=============================
+kirtle-fscv design review
+=============================
+
+1 Findings on the plan
+======================
+
+The plan of the channel was reviewed before design work, by working concrete
+cases through it at the worst corner. The table below gives each finding with
+its severity, the fix as built and the bench, row or test that covers it.
+Rows named in the last column are in signoff/fscv.toml; a row that is not met
+yet is listed in signoff/pending with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - no.
+     - failing case
+     - severity
+     - fix as built
+     - coverage
+   * - DR1
+     - A fine scan at 300 V/s has no DAC code that leaves room for dopamine; code 9 reads exactly full scale and sets ovr.
+     - blocks main rows
+     - Fine scan at 200 V/s with code 6 and a 5 nA step, coarse at 400 V/s with code 12 and a 50 nA step.
+     - scan bench, which fails on ovr in any frame; rows main_typical and main_corners
+   * - DR2
+     - A plain recycling diode puts the integrator's input drains below their sources at slow_cold.
+     - blocks every row at slow_cold
+     - Level-shifted recycling mirror input in fscv_int (common-gate PMOS driving the mirror gates).
+     - int_op bench, row int_headroom (least Vds - Vdsat)
+   * - DR3
+     - .noise and .ac have no operating point, because X has no DC path and the integrator is open at DC.
+     - blocks noise and phase-margin rows
+     - Bench-only return through 1 GH and an offset source, noiseless Isub drawn from WE.
+     - noise and stability decks stop unless X is within 1 mV of VCM and out within 50 mV of Vth
+   * - DR4
+     - VCM from iref times a poly resistor moves 15 % with the resistor corner.
+     - blocks start-up and hold
+     - VCM = 7/9 vdd and Vth = vdd/2 from one res_high_po divider, filtered to about 4.5 kHz with MIM.
+     - bias bench (VCM and Vth error), int_op bench and row hold_x_error
+   * - DR5
+     - Vth from a resistor and Cint 12 % low send coarse phase A below the 0.3 V floor.
+     - blocks coarse transfer at fast_hot
+     - Vth = vdd/2.
+     - transfer bench prints the least and greatest integrator output
+   * - DR6
+     - Outside the windows the whole background reaches X and Cint saturates.
+     - blocks main rows
+     - Hold mode outside the windows and after ovr (follower from out to X, Cint plate on Vth).
+     - scan bench prints the largest X - VCM, row scan_x_excursion
+   * - DR7
+     - After reset, hold or ovr the residue is not that of the input, yet valid rises.
+     - blocks DC reading
+     - valid low for the first frame after reset, hold, range change or ovr.
+     - dc_fine prints valid for both frames, row first_frame_invalid
+   * - DR8
+     - An NMOS dump pull-up on vdd lets the dump node fall far below VCM.
+     - costs DC margin
+     - Diamond follower from VCM with its pull-up on vdd3.
+     - bias bench, row dump_offset
+   * - DR9
+     - At low Gm part of each packet parks on the electrode and frame 1 reads several LSB off.
+     - blocks dc_fine
+     - Gm 0.6 mS or more, start in hold and read the second frame.
+     - dc_fine prints every frame's code, row int_gm_x
+   * - DR10
+     - A 1 % de-integration ratio and a 100 MOhm bench shunt on iref use up the 2 LSB budget.
+     - blocks dc_fine
+     - Unit-ratio cascoded bank, iref behind 5 GOhm.
+     - bias bench, rows deintegration_ratio_sink and deintegration_ratio_source; dc_fine prints the gain error
+   * - DR11
+     - Two transients per ripple and scan deck exceed the CPU budget.
+     - breaks the CI aim
+     - One transient per deck (discarded, reference and perturbed frames); ngspice time in every log.
+     - the run logs; the whole CI time is written in the README
+   * - DR12
+     - Input devices of 1000 um2 give about 190 pA of flicker noise.
+     - blocks noise_fine
+     - Integrator inputs of 5000 um2, counter-amplifier inputs of 3000 um2, DAC units of 256 um2.
+     - noise bench prints each block's share at 1 kHz
+   * - DR13
+     - The counter amplifier's output floor is too high for the +1.0 V vertex.
+     - costs margin
+     - Class-A output stage to 0.1 V at a 3 uA sink.
+     - ca_triangle bench, rows ca_floor and ca_vertex_error
+
+2 Cases from the second review
+==============================
+
+A second reading of the plan gave four more cases. Each is held below with
+what was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - case
+     - failing case
+     - as built
+     - coverage
+   * - 1
+     - A steady input near coarse full scale overflows the first frame after hold, which is then held again, without end.
+     - The frame after a hold releases hold 32 cycles late and balances in both directions in phase B, so it cannot overflow.
+     - row transfer_near_full_scale (coarse, 0.98 of full scale, both signs)
+   * - 2
+     - Connecting the DAC at the moment of release moves X and overflows the first frame on every retry.
+     - The DAC is steered to X at the frame boundary while hold is still on for 32 cycles; the DAC stays connected in a hold after ovr.
+     - row release_at_full_code (code 31 against 2.48 uA)
+   * - 3
+     - The ripple bench runs at code 0 and cannot see ripple through the DAC.
+     - rail 1 runs the sink array at code_red 13, rail 2 the source array at code_ox 13, each with 10 nA left on the side of its array.
+     - ripple bench, row supply_ripple
+   * - 4
+     - The sink array is never used in a channel run or in the noise row.
+     - The coarse scan also runs in the reduction window with code_red 12; the noise figure is the worse of the two arrays at code 13.
+     - row scan_reduction_window; noise bench prints both arrays

@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# run.sh  build, sign-off runs, own tests and the pending list
+# ==============================================================================
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+passed=0
+failed=0
+step() {
+  local name=$1; shift
+  local start=$(date +%s)
+  if "$@"; then
+    passed=$((passed + 1)); echo "step $name: pass ($(( $(date +%s) - start )) s)"
+  else
+    failed=$((failed + 1)); echo "step $name: FAIL ($(( $(date +%s) - start )) s)"
+  fi
+}
+
+# build from source
+step rtl make rtl
+
+# own measurement code
+step frames      tclsh tests/test_frames.tcl
+step noise_share tclsh tests/test_noise_share.tcl
+
+# sign-off, whole, on every configuration
+for config in signoff/*.toml; do
+  case $config in *.limits.toml) continue ;; esac
+  step "signoff:$(basename "$config" .toml)" signoff run "$config"
+done
+
+echo "---- signoff/pending"
+cat signoff/pending
+echo "----"
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

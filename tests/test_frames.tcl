@@ -1,0 +1,110 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# test_frames.tcl  known answers and bad inputs for tools/frames.tcl
+# ==============================================================================
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root tools frames.tcl]
+set work   [file join $root build tests frames]
+file mkdir $work
+
+set tclk 390.625e-9
+source [file join [file dirname [info script]] testlib.tcl]
+
+# ------------------------------------------------------------------ tables
+# One row before the first frame, the release of hold and one row at each
+# frame's read time, so the decoder sees exactly the words given.
+proc write_table {name words args} {
+    global work tclk
+    array set opt {nfr 512 lsb 156.25e-12 fs 40e-9 iin 10e-9 ida 0 release 32 ovr 0 vdd 1.8 drop {} garble 0}
+    array set opt $args
+    set t0 [expr {130.5*$tclk}]
+    set columns {time vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida}
+    set keep {}
+    foreach column $columns { if {[lsearch -exact $opt(drop) $column] < 0} { lappend keep $column } }
+    set path [file join $work $name.txt]
+    set handle [open $path w]
+    puts $handle $keep
+    set rows {}
+    lappend rows [list [expr {$t0 - $tclk}] 1 0 0 0]
+    lappend rows [list [expr {$t0 + $opt(release)*$tclk}] 0 0 0 0]
+    set k 0
+    foreach word $words {
+        incr k
+        lappend rows [list [expr {$t0 + $k*$opt(nfr)*$tclk + $tclk/2}] 0 [expr {$k > 1}] $opt(ovr) $word]
+    }
+    foreach row $rows {
+        lassign $row t hold valid ovr word
+        set bits {}
+        set magnitude [expr {abs($word)}]
+        lappend bits [expr {$word >= 0 ? $opt(vdd) : 0}]
+        for {set bit 7} {$bit >= 0} {incr bit -1} { lappend bits [expr {($magnitude >> $bit) & 1 ? $opt(vdd) : 0}] }
+        set values [list $t $opt(vdd) [expr {$hold*$opt(vdd)}] [expr {$valid*$opt(vdd)}] [expr {$ovr*$opt(vdd)}] {*}$bits $t0 $opt(nfr) $opt(lsb) $opt(fs) $opt(iin) $opt(ida)]
+        set line {}
+        foreach column $columns value $values {
+            if {[lsearch -exact $keep $column] >= 0} { lappend line $value }
+        }
+        if {$opt(garble) && $t > $t0 + $opt(nfr)*$tclk} { set line [lreplace $line 5 5 1.8x] }
+        puts $handle $line
+    }
+    close $handle
+    return $path
+}
+
+proc run_frames {mode path} {
+    global script
+    return [run_tool $script $mode $path]
+}
+
+# ------------------------------------------------------------------ dc
+lassign [run_frames dc [write_table dc_exact {60 64}]] status output
+check "dc exact reading"      {$status == 0 && abs([figure $output abs_err_lsb]) < 1e-9}
+check "dc second frame read"  {[figure $output code_f2] == 64 && [figure $output code_f1] == 60}
+check "dc valid rules"        {[figure $output valid_first] == 0 && [figure $output valid_second] == 1}
+
+lassign [run_frames dc [write_table dc_half {60 32}]] status output
+check "dc factor of two"      {$status == 0 && abs([figure $output abs_err_lsb] - 32) < 1e-9}
+
+lassign [run_frames dc [write_table dc_sign {60 -64}]] status output
+check "dc swapped sign"       {$status == 0 && abs([figure $output abs_err_lsb] - 128) < 1e-9}
+
+lassign [run_frames dc [write_table dc_negative {-222 -224} iin -35e-9]] status output
+check "dc negative input"     {$status == 0 && abs([figure $output abs_err_lsb]) < 1e-9}
+check "dc gain error sign"    {abs([figure $output gain_err_pct]) < 1e-9}
+
+# ------------------------------------------------------------------ transfer
+lassign [run_frames transfer [write_table tr_coarse {110 115} nfr 256 lsb [expr {350e-9/256}] fs 175e-9 iin [expr {0.9*175e-9}]]] status output
+set expected [expr {100.0*abs(115 - 0.9*175e-9/(350e-9/256))*(350e-9/256)/175e-9}]
+check "transfer coarse error" {$status == 0 && abs([figure $output abs_err_pct_fs] - $expected) < 1e-4}
+
+# ------------------------------------------------------------------ scan
+lassign [run_frames scan [write_table scan_fine {-120 -128 -160} ida 5e-9]] status output
+check "scan exact step"       {$status == 0 && abs([figure $output da_err_lsb]) < 1e-9}
+check "scan step code"        {[figure $output da_code] == -32}
+
+lassign [run_frames scan [write_table scan_swapped {-120 -160 -128} ida 5e-9]] status output
+check "scan frames swapped"   {$status == 0 && abs([figure $output da_err_lsb] - 64) < 1e-9}
+
+lassign [run_frames scan [write_table scan_ovr {-120 -128 -160} ida 5e-9 ovr 1]] status output
+check "scan fails on ovr"     {$status != 0}
+
+# ------------------------------------------------------------------ ripple
+lassign [run_frames ripple [write_table ripple_up {64 64 66}]] status output
+check "ripple shift up"       {$status == 0 && abs([figure $output shift_lsb] - 2) < 1e-9}
+lassign [run_frames ripple [write_table ripple_down {64 66 64}]] status output
+check "ripple shift down"     {$status == 0 && abs([figure $output shift_lsb] - 2) < 1e-9}
+
+# ------------------------------------------------------------------ bad inputs
+lassign [run_frames dc [file join $work no_such_table.txt]] status output
+check "missing table fails"   {$status != 0}
+lassign [run_frames dc [write_table dc_nobit {60 64} drop d3]] status output
+check "missing column fails"  {$status != 0}
+lassign [run_frames dc [write_table dc_garbled {60 64} garble 1]] status output
+check "garbled value fails"   {$status != 0}
+lassign [run_frames dc [write_table dc_late {60 64} release 20]] status output
+check "early release fails"   {$status != 0}
+lassign [run_frames dc [write_table dc_short {60}]] status output
+check "short run fails"       {$status != 0}
+lassign [run_frames nomode [write_table dc_mode {60 64}]] status output
+check "unknown mode fails"    {$status != 0}
+
+report frames
