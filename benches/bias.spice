@@ -70,5 +70,6 @@ alter vcrs dc = 0
 op
 let src_fine_ppm = 1e6*(i(ex)/80n - 1)
 print src_fine_ppm
+rusage time
 .endc
 .end

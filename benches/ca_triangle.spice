@@ -49,5 +49,6 @@ let ce_max_v      = ce_high
 let re_err_max_mv = 1000*max(err_before, err_after)
 let ca_idd_ua     = 1e6*idd_mean
 print ce_min_v ce_max_v re_err_max_mv ca_idd_ua
+rusage time
 .endc
 .end

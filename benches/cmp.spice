@@ -46,5 +46,6 @@ let offset_mv   = 1000*((v_up + v_down)/2 - v_th)
 let decision_ns = 1e9*(t_q - t_clk)
 let idd_ua      = -1e6*i_avg
 print hyst_mv offset_mv decision_ns idd_ua
+rusage time
 .endc
 .end

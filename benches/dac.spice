@@ -179,5 +179,6 @@ echo "compliance_source_pct = $compliance_source"
 echo "compliance_sink_pct = $compliance_sink"
 echo "glitch_source_fc = $glitch_source"
 echo "glitch_sink_fc = $glitch_sink"
+rusage time
 .endc
 .end

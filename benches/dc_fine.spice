@@ -74,5 +74,6 @@ meas tran i_vdd3  avg vrail2#branch from=$&tb to=$&te
 let x_vcm_max_mv = 1000*max(abs(x_max - vcm_avg), abs(x_min - vcm_avg))
 let supply_ua    = -1e6*(i_vdd + i_vdd3)
 print x_vcm_max_mv out_min out_max supply_ua
+rusage time
 .endc
 .end

@@ -103,5 +103,6 @@ let idd_ua = 1e6*idd
 let hold_x_err_mv = 1000*dc1.hold_err_max
 print hold_x_err_mv min_vds_margin_mv idd_ua
 
+rusage time
 .endc
 .end

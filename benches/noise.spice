@@ -95,5 +95,6 @@ let density_1k_fa = 1e15*inoise_spectrum
 print density_1k_fa
 set filetype=ascii
 write noise_1k.raw
+rusage time
 .endc
 .end

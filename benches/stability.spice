@@ -170,5 +170,6 @@ let ca_pm_deg      = min(ca_pm_mid_deg, min(ca_pm_low_deg, ca_pm_high_deg))
 let ca_noise_nv    = $ca_noise
 print int_pm_deg int_ugf_hz gm_x_ms
 print ca_pm_deg ca_pm_mid_deg ca_pm_low_deg ca_pm_high_deg ca_ugf_hz ca_noise_nv
+rusage time
 .endc
 .end

@@ -14,11 +14,10 @@ still on the input side of the threshold. The code is the number of such
 cycles, so the input is Iref k / 2N. The integrator is never reset, and the
 residue of one frame is carried into the next.
 
-The frame that follows a hold differs in two ways, both in rtl/fscv_ctrl.sv.
-Hold stays on for its first 32 cycles, so that a DAC code taken at the frame
-boundary is steered to X while the follower still holds it. Its phase B then
-balances in both directions, because the release itself moves charge onto X
-(note 5). Its count is not a reading, so it raises no ovr and valid stays low.
+In the frame that follows a hold, hold stays on for the first 32 cycles, so
+that a DAC code taken at the frame boundary is steered to X while the follower
+still holds it, and the release transient settles within a frame that is not
+read (rtl/fscv_ctrl.sv). Its count is not a reading and valid stays low.
 
 2 Design changes
 ================
@@ -49,13 +48,18 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
    impedances). A fixed offset only shifts the level around which the output
    is balanced, so it costs no accuracy.
 
-5. Release step. In hold the output sits at VCM, in conversion near Vth. With
-   the amplifier's finite DC gain, X moves by (VCM - Vth)/A when hold is
-   released, and that charge (about 50 fine packets) entered the first frame.
-   With a one-signed phase B the first frame took the wrong sign for small
-   inputs and carried a large residue into the first valid frame (dc_fine at
-   -10 nA read -101). The first frame after a hold now balances in both
-   directions.
+5. First frame after hold. With the 90 mV comparator offset of note 4 the
+   first frame took the wrong sign for small inputs and carried a large
+   residue into the first valid frame (dc_fine at -10 nA read -101). A first
+   frame whose phase B balanced in both directions was tried next. In the
+   channel the comparator's effective threshold then sat about 45 mV below
+   the one of a one-signed phase B (dc_fine at +10 nA, out against Vth at
+   each decision), so the first valid frame inherited that step (+10 nA read
+   94). The comparator bench, with the same source impedances and a decision
+   that alternates every cycle, showed no such shift, so the cause lies in the
+   interaction with the integrator and is open. The two-signed frame was
+   removed; with the 7 mV offset a one-signed first frame takes the right
+   sign for inputs above about 1.6 nA.
 
 6. Thin-oxide cascode above 1.8 V. The de-integration source's NMOS feed had
    its 1.8 V cascode at 2.1 V of drain, and the ratio was 0.44 % off (bias

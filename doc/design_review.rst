@@ -102,7 +102,7 @@ what was built.
      - coverage
    * - 1
      - A steady input near coarse full scale overflows the first frame after hold, which is then held again, without end.
-     - The frame after a hold releases hold 32 cycles late and balances in both directions in phase B, so it cannot overflow.
+     - The frame after a hold releases hold 32 cycles late, so its input is integrated over 32 cycles less than the reference can remove.
      - row transfer_near_full_scale (coarse, 0.98 of full scale, both signs)
    * - 2
      - Connecting the DAC at the moment of release moves X and overflows the first frame on every retry.

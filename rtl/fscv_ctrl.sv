@@ -49,20 +49,14 @@ module fscv_ctrl #(
 
   // next frame
   wire window    = win_ox | win_red;
-  wire run_next  = window & ~(run_q & saturated & ~late_q);
+  wire run_next  = window & ~(run_q & saturated);
   wire late_next = run_next & ~run_q;
 
   // next cycle
   wire [8:0] cycle_next = boundary ? 9'd0 : cycle_q + 9'd1;
   wire       phase_b    = ~boundary & (cycle_next >= half);
   wire       sign_next  = (cycle_next == half) ? ~cmp : sign_q;
-  wire       ref_next   = run_q & phase_b & (late_q | (sign_next ? ~cmp : cmp));
-
-  // The frame after a hold starts with the charge that the release moves onto
-  // X (the amplifier's output steps from VCM to Vth). Its phase B therefore
-  // balances in both directions, so that the first valid frame starts with a
-  // residue of one packet whatever the sign of that charge.
-  wire       snk_next   = late_q ? ~cmp : sign_next;
+  wire       ref_next   = run_q & phase_b & (sign_next ? ~cmp : cmp);
 
   always_ff @(posedge clk or negedge rst_q_n)
     if (!rst_q_n) begin
@@ -108,8 +102,8 @@ module fscv_ctrl #(
       ref_snk_on <= 1'b0;
       ref_src_on <= 1'b0;
     end else begin
-      ref_snk_on <= ref_next & snk_next;
-      ref_src_on <= ref_next & ~snk_next;
+      ref_snk_on <= ref_next & sign_next;
+      ref_src_on <= ref_next & ~sign_next;
     end
 
   // ---------------------------------------------------------------- output word
@@ -121,7 +115,7 @@ module fscv_ctrl #(
     end else if (boundary & run_q) begin
       dout  <= {sign_q, saturated ? (range_q ? 8'd127 : 8'd255) : count_q[7:0]};
       valid <= ~fresh_q;
-      ovr   <= saturated & ~late_q;
+      ovr   <= saturated;
     end else begin
       valid <= 1'b0;
     end

@@ -42,7 +42,24 @@ The table gives each row of the specification with the figure of the last run
 of `signoff sim` or `signoff run` on the schematic (no block is drawn yet). A
 figure marked pending is not met and is listed in signoff/pending.
 
-RESULTS_TABLE
+| row | limit | value | corner | source | run |
+|---|---|---|---|---|---|
+| dc_fine_error | 2 LSB | 2 LSB (worst of -35, -10, +10, +35 nA) | typical | schematic | `signoff sim ... dc_fine` |
+| main_typical, fine | 2 LSB | 174 LSB, pending | typical | schematic | `signoff sim ... scan` |
+| main_typical, coarse | 2 LSB | 0.43 LSB | typical | schematic | `signoff sim ... scan` |
+| supply_current | 90 uA | 77.6 uA | typical | schematic | `signoff sim ... scan` |
+| noise_fine | 150 pA | 176 pA (sink array; source array 147 pA), pending, a .noise estimate | typical | schematic | `signoff sim ... noise` |
+| integrator_phase_margin | 60 deg | 80.4 deg | typical | schematic | `signoff sim ... stability` |
+| counter_amp_phase_margin | 55 deg | 71.1 deg | typical | schematic | `signoff sim ... stability` |
+| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.0003 LSB nominal | typical | schematic (no layout yet) | `signoff sim ... dac` |
+| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.035 % | typical | schematic (no layout yet) | `signoff sim ... dac` |
+
+Every corner, the transfer and ripple rows and the mismatch samples come from
+`signoff run` in CI; its table is left in build/signoff/fscv/spec/table.md and
+the rows still open are in signoff/pending. The CI run of the submission that
+added these figures took CI_MINUTES minutes on 8 cores. A whole-channel fine
+frame costs about 2 CPU minutes at typical (dc_fine, 2 frames and the hold lead
+in 4.6 CPU minutes, from the ngspice time in its run log).
 
 ## 3 Use
 
