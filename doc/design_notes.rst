@@ -85,8 +85,31 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
 10. Simulation time. XSPICE lowers trtol to 1 for the whole deck. The channel
     decks set xtrtol = 7, which cut the CPU time of 20 us of channel from 32 s
     to 21 s with a 50 ns time-step ceiling (to 20 s). A whole fine frame costs
-    about 2 CPU minutes at typical.
+    about 3 CPU minutes at typical: dc_fine at +10 nA took 408 s of ngspice
+    time for the 50 us hold lead and two frames in the CI run of this
+    submission, with eight runs sharing the machine. The accuracy of
+    xtrtol = 7 against the default was not compared.
 
 11. Kit multipliers. The kit's subcircuits multiply with m and scale their
     mismatch with mult, so every multiplied kit device carries both. No
     subcircuit of the project's own carries m.
+
+3 Open problems
+===============
+
+The CI run of this submission left the rows below unmet. Each is listed in
+signoff/pending with its figure.
+
+- The fine-range scan at typical reads its third frame as +6 after -136,
+  although the fine scan at both other corners and every coarse scan read the
+  dopamine step within 4 LSB. The dc_fine row, which uses the same range and
+  no DAC code, is met.
+- The source array at a high code in the fine range misreads: code_ox 31
+  against 2.48 uA reads -100 for -64, and the ripple run at code_ox 13
+  overflows even before the square starts. The coarse scans at code 12 read
+  correctly.
+- Positive coarse inputs near full scale read up to 5.6 % low.
+- The noise row is 18 % over, from the bias bank's flicker noise in the DAC
+  references and from the integrator's recycling mirrors.
+- The comparator's clock edges kick X by about 0.7 mV through Cint, which
+  sets the 2.4 mV excursion of X in the scans.

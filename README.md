@@ -44,20 +44,23 @@ figure marked pending is not met and is listed in signoff/pending.
 
 | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|
-| dc_fine_error | 2 LSB | 2 LSB (worst of -35, -10, +10, +35 nA) | typical | schematic | `signoff sim ... dc_fine` |
-| main_typical, fine | 2 LSB | 174 LSB, pending | typical | schematic | `signoff sim ... scan` |
-| main_typical, coarse | 2 LSB | 0.43 LSB | typical | schematic | `signoff sim ... scan` |
-| supply_current | 90 uA | 77.6 uA | typical | schematic | `signoff sim ... scan` |
-| noise_fine | 150 pA | 176 pA (sink array; source array 147 pA), pending, a .noise estimate | typical | schematic | `signoff sim ... noise` |
-| integrator_phase_margin | 60 deg | 80.4 deg | typical | schematic | `signoff sim ... stability` |
-| counter_amp_phase_margin | 55 deg | 71.1 deg | typical | schematic | `signoff sim ... stability` |
-| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.0003 LSB nominal | typical | schematic (no layout yet) | `signoff sim ... dac` |
-| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.035 % | typical | schematic (no layout yet) | `signoff sim ... dac` |
+| dc_fine_error | 2 LSB | 2 LSB (worst of -35, -10, +10, +35 nA) | typical | schematic | CI `signoff run` |
+| transfer_error | 3 % of full scale | 9.6 % worst (slow_cold fine +0.9), 9 of 12 runs within 3 %, pending | all three | schematic, DAC not drawn | CI `signoff run` |
+| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.039, 0.024 LSB (30 samples) | typical | schematic, DAC not drawn | CI `signoff run` |
+| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.038 %, 0.050 % | all three | schematic, DAC not drawn | CI `signoff run` |
+| noise_fine | 150 pA | 176.6 pA (typical, sink array), pending; a .noise estimate | all three | schematic | CI `signoff run` |
+| supply_ripple | 2 LSB | 20 to 153 LSB on vdd, overflow on vdd3, pending | all three | schematic | CI `signoff run` |
+| integrator_phase_margin | 60 deg | 76.9 deg worst | slow_cold | schematic | CI `signoff run` |
+| counter_amp_phase_margin | 55 deg | 66.5 deg worst | fast_hot | schematic | CI `signoff run` |
+| main_typical, coarse | 2 LSB | 0.43 LSB | typical | schematic | CI `signoff run` |
+| main_typical, fine | 2 LSB | 174 LSB, pending | typical | schematic | CI `signoff run` |
+| main_corners | 3 % of full scale | 0.33 to 1.6 % in five runs, 68 % fine at typical, pending | all three | schematic | CI `signoff run` |
+| supply_current | 90 uA | 77.6 uA | typical | schematic | CI `signoff run` |
 
-Every corner, the transfer and ripple rows and the mismatch samples come from
-`signoff run` in CI; its table is left in build/signoff/fscv/spec/table.md and
-the rows still open are in signoff/pending. The CI run of the submission that
-added these figures took CI_MINUTES minutes on 8 cores. A whole-channel fine
+The figures come from `signoff run` in the CI run of the submission that added
+them, which took 31 minutes on 8 cores (30 of them in the spec check). Its full
+table is left in build/signoff/fscv/spec/table.md, and every row still open is
+in signoff/pending with its figure and reason. A whole-channel fine
 frame costs about 2 CPU minutes at typical (dc_fine, 2 frames and the hold lead
 in 4.6 CPU minutes, from the ngspice time in its run log).
 
