@@ -86,7 +86,7 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     decks set xtrtol = 7, which cut the CPU time of 20 us of channel from 32 s
     to 21 s with a 50 ns time-step ceiling (to 20 s). A whole fine frame costs
     about 3 CPU minutes at typical: dc_fine at +10 nA took 408 s of ngspice
-    time for the 50 us hold lead and two frames in the CI run of this
+    time for the 50 us of hold before release and two frames in the CI run of this
     submission, with eight runs sharing the machine. The accuracy of
     xtrtol = 7 against the default was not compared.
 

@@ -57,12 +57,13 @@ figure marked pending is not met and is listed in signoff/pending.
 | main_corners | 3 % of full scale | 0.33 to 1.6 % in five runs, 68 % fine at typical, pending | all three | schematic | CI `signoff run` |
 | supply_current | 90 uA | 77.6 uA | typical | schematic | CI `signoff run` |
 
-The figures come from `signoff run` in the CI run of the submission that added
-them, which took 31 minutes on 8 cores (30 of them in the spec check). Its full
+The figures come from `signoff run` in `.ci/run` on a clean clone of the
+submission that added them. The whole CI run took 25 minutes on 8 cores, nearly
+all of it in the spec check. Its full
 table is left in build/signoff/fscv/spec/table.md, and every row still open is
 in signoff/pending with its figure and reason. A whole-channel fine
-frame costs about 2 CPU minutes at typical (dc_fine, 2 frames and the hold lead
-in 4.6 CPU minutes, from the ngspice time in its run log).
+frame costs about 3 CPU minutes at typical (dc_fine at +10 nA, 50 us of hold and
+two frames in 408 s, from the ngspice time in its run log).
 
 ## 3 Use
 
