@@ -87,6 +87,6 @@ rows stay on the pending list `signoff run` ends in SIGNOFF OPEN.
 | rtl/     | conversion control |
 | benches/ | ngspice decks, one measured quantity each, and the electrode and channel fixtures |
 | tools/   | frame decoder and noise breakdown (Tcl) used by the decks |
-| tests/   | tests of the tools, and tests/cases for inputs written here |
+| tests/   | tests of the tools, which write their known-answer inputs into build/tests at run time |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/     | design notes, design review table |
