@@ -111,5 +111,6 @@ signoff/pending with its figure.
 - Positive coarse inputs near full scale read up to 5.6 % low.
 - The noise row is 18 % over, from the bias bank's flicker noise in the DAC
   references and from the integrator's recycling mirrors.
-- The comparator's clock edges kick X by about 0.7 mV through Cint, which
-  sets the 2.4 mV excursion of X in the scans.
+- X moves by about 0.7 mV at each clock edge, which probably comes from the
+  comparator's kickback through Cint and would explain most of the 2.4 mV
+  excursion of X in the scans. This has not been shown by a separate run.
