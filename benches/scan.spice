@@ -24,7 +24,9 @@ fscv whole channel, scan with background subtraction and a dopamine step
 .param tda    = {tstart + 2*nfr*tclk}
 .param tend   = {tstart + 3*nfr*tclk + tclk}
 .include $ROOT/benches/fixture.spice
-.tran 50n {tend}
+* A step of 50 ns into the clock's rising edge let the regenerated latch flip
+* in the next step (cmp_flips); 20 ns steps keep it in its state.
+.tran 50n {tend} 0 20n
 
 * triangle on its rising (or falling) ramp, 0.2 V at the start
 vtri  vtri 0 pwl(0 0.2 {tend} {0.2 + (1 - 2*window)*rate*tend})
@@ -58,14 +60,21 @@ vp_ida p_ida 0 {ida}
 
 .control
 set num_threads=1
-set xtrtol=7
-save vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida we vcm vrail1#branch vrail2#branch
+* XSPICE sets trtol to 1, and it stays there: with xtrtol = 7 the comparator's
+* latch flipped inside one time step and fine frames read their sign wrong.
+save vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida we vcm vrail1#branch vrail2#branch clk xchan.cmp xchan.xafe.out xchan.xafe.vth
 run
 
 * frame codes are decoded by tools/frames.tcl from this table
 set wr_singlescale
 set wr_vecnames
 wrdata frames.txt vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida
+
+* comparator decisions are checked by tools/decisions.tcl from this table
+let cmp = v(xchan.cmp)
+let out = v(xchan.xafe.out)
+let vth = v(xchan.xafe.vth)
+wrdata decisions.txt vdd_s p_t0 clk cmp out vth
 
 let tclk = 390.625e-9
 let t0   = v(p_t0)[0]

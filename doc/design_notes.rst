@@ -82,35 +82,175 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
    reported time reversals after rejected ngspice steps, which the sign-off
    counts as errors. The logic's timescale is 1 ns / 1 ns; it has no delays.
 
-10. Simulation time. XSPICE lowers trtol to 1 for the whole deck. The channel
-    decks set xtrtol = 7, which cut the CPU time of 20 us of channel from 32 s
-    to 21 s with a 50 ns time-step ceiling (to 20 s). A whole fine frame costs
-    about 3 CPU minutes at typical: dc_fine at +10 nA took 408 s of ngspice
-    time for the 50 us of hold before release and two frames in the CI run of this
-    submission, with eight runs sharing the machine. The accuracy of
-    xtrtol = 7 against the default was not compared.
+10. Simulation time. XSPICE lowers trtol to 1 for the whole deck. The first
+    cut of the channel decks set xtrtol = 7, which cut the CPU time of 20 us
+    of channel from 32 s to 21 s. The accuracy of that setting was not
+    compared at the time, and note 12 shows that it was wrong.
 
 11. Kit multipliers. The kit's subcircuits multiply with m and scale their
     mismatch with mult, so every multiplied kit device carries both. No
     subcircuit of the project's own carries m.
 
+12. Simulator settings of the channel runs. With xtrtol = 7 the fine scan at
+    typical read its third frame as +6 after -136. The comparator's latch,
+    already regenerated, flipped to its other state within one time step
+    at the clock's rising edge, where fscv_ctrl reads cmp. Every channel deck
+    now saves clk, cmp, out and Vth at each time step, and tools/decisions.tcl
+    counts two things: evaluations whose cmp, 5 ns before the read edge,
+    disagrees with out - Vth taken 1 ns before the falling edge by more than
+    5 mV, and changes of cmp outside the clock-low half (flips). The fine scan
+    was run at typical under each setting of the table below, each the deck
+    that `signoff sim` writes at typical with only that setting changed, run
+    with ngspice 45 directly (schematic, several runs
+    sharing the machine, so the CPU times compare only roughly; the accepted
+    time steps do not depend on load).
+
+    .. list-table::
+       :header-rows: 1
+
+       * - setting
+         - frames
+         - step read (applied -32)
+         - wrong evaluations
+         - flips
+         - time steps
+         - CPU time
+       * - xtrtol = 7
+         - -152, -136, +6
+         - +142
+         - 100
+         - 124
+         - 92 528
+         - 475 s
+       * - xtrtol = 5
+         - -160, -137, -148
+         - -11
+         - 210
+         - 180
+         -
+         - 528 s
+       * - xtrtol = 3
+         - -149, -138, -167
+         - -29
+         - 97
+         - 137
+         -
+         - 587 s
+       * - xtrtol = 2
+         - -150, -128, +2
+         - +130
+         - 273
+         - 61
+         -
+         - 636 s
+       * - trtol 1, step at most 50 ns
+         - -151, -135, -168
+         - -33
+         - 11
+         - 19
+         - 167 467
+         - 783 s
+       * - as above, xmu = 0.3
+         - -148, -139, -169
+         - -30
+         - 150
+         - 43
+         -
+         - 942 s
+       * - as above, rshunt = 1e12
+         - -151, -136, -169
+         - -33
+         - 10
+         - 17
+         - 167 233
+         - 973 s
+       * - as above, 100 MOhm on the hysteresis nodes
+         - -151, -135, -168
+         - -33
+         - 10
+         - 15
+         - 167 303
+         - 979 s
+       * - trtol 1, forced steps 4 ns before each rising edge
+         - -151, -135, -168
+         - -33
+         - 14
+         - 0
+         - 192 419
+         - 999 s
+       * - trtol 1, step at most 25 ns
+         - -152, -135, -167
+         - -32
+         - 7
+         - 0
+         - 174 812
+         - 976 s
+       * - trtol 1, step at most 15 ns
+         - -151, -136, -166
+         - -30
+         - 14
+         - 0
+         - 187 452
+         - 1005 s
+       * - trtol 1, step at most 10 ns
+         - -151, -136, -167
+         - -31
+         - 8
+         - 0
+         - 204 661
+         - 1104 s
+
+    Every flip at trtol = 1 and a 50 ns ceiling (19 in this fine scan, 5 in
+    the coarse scan at typical) came right after a step of 44 to 49 ns that
+    ended on the rising edge's breakpoint. In the next step of 0.1 ns, with clk at
+    0.19 V and clk_b not yet moved, outp and outn of the regenerated latch
+    swapped and the SR latch followed (waveforms of the comparator's inner
+    nodes, first 82 us of the default run). A DC path on the floating nodes
+    of the hysteresis switches and a shunt on every node changed nothing, so
+    these are not the cause. Bounding the step removes every flip, and
+    25 ns costs 4 % more time steps than 50 ns. The decks use 20 ns, between
+    two settings that gave no flip. The cause inside ngspice, the step after
+    a breakpoint that follows a long step, is not pinned down further.
+
+    With the 20 ns ceiling the `signoff sim` runs at all three corners gave
+    no flip in 30 channel runs but one, in the fine scan at fast_hot. That
+    one is of another kind: after a low decision at out - Vth of +4.5 mV,
+    cmp rose over 0.2 ns and about ten steps of 9 ns or less while clk crossed
+    1.6 to 1.9 V, after the logic had read it. It is listed (row flips_scan)
+    and its cause is open.
+
+    The wrong evaluations that remain at trtol = 1 all lie between +5.0 and
+    +5.9 mV of out - Vth with a low decision, which is the comparator's own
+    offset in the channel (7 mV in the cmp bench with the channel's source
+    impedances, note 4), not the simulator. They stay listed until the
+    comparator's offset is below the 5 mV band.
+
 3 Open problems
 ===============
 
-The CI run of this submission left the rows below unmet. Each is listed in
+The rows below are unmet at the typical corner in the `signoff sim` runs of
+this submission (schematic, trtol = 1, 20 ns step ceiling). Each is listed in
 signoff/pending with its figure.
 
-- The fine-range scan at typical reads its third frame as +6 after -136,
-  although the fine scan at both other corners and every coarse scan read the
-  dopamine step within 4 LSB. The dc_fine row, which uses the same range and
-  no DAC code, is met.
+- The comparator's offset in the channel is about +6 mV, so out - Vth
+  settles around that level and evaluations between +5 and +7 mV take a low
+  decision. They are counted as wrong against the 5 mV band in every
+  channel run (4 to 96 a run). The offset is static and costs no accuracy by
+  itself, but it comes from the kickback charging the Vth filter, which also
+  gives the threshold a memory of the last decisions.
 - The source array at a high code in the fine range misreads: code_ox 31
-  against 2.48 uA reads -100 for -64, and the ripple run at code_ox 13
-  overflows even before the square starts. The coarse scans at code 12 read
-  correctly.
-- Positive coarse inputs near full scale read up to 5.6 % low.
+  against 2.48 uA reads -97 for -64 (dc_fine at -10 nA), and the ripple run
+  on vdd3, at code_ox 13, overflows. The follower needs I/Gm across its
+  inputs, so in hold X sits 4.4 to 5.6 mV from VCM at 3 uA (row
+  hold_x_error), and the 32 cycles of late hold do not absorb the charge
+  that this parks on the electrode.
 - The noise row is 18 % over, from the bias bank's flicker noise in the DAC
   references and from the integrator's recycling mirrors.
 - X moves by about 0.7 mV at each clock edge, which probably comes from the
   comparator's kickback through Cint and would explain most of the 2.4 mV
   excursion of X in the scans. This has not been shown by a separate run.
+
+Three figures that were listed as unmet with an unknown cause were met once the
+channel decks ran at trtol = 1: the fine scan at typical (main_typical, 1 LSB),
+the coarse transfer at 0.9 and 0.98 of full scale (1.4 % and 1.2 %, from 5.6 %
+and 5.0 %), and the ripple run on vdd at typical (2 LSB, from 28 LSB).

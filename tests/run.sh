@@ -23,6 +23,7 @@ step rtl make rtl
 # own measurement code
 step frames      tclsh tests/test_frames.tcl
 step noise_share tclsh tests/test_noise_share.tcl
+step decisions   tclsh tests/test_decisions.tcl
 
 # sign-off, whole, on every configuration
 for config in signoff/*.toml; do

@@ -38,32 +38,37 @@ The blocks are listed in the table below.
 
 ## 2 Results
 
-The table gives each row of the specification with the figure of the last run
-of `signoff sim` or `signoff run` on the schematic (no block is drawn yet). A
-figure marked pending is not met and is listed in signoff/pending.
+The table gives each row of the specification with its figure from the
+`signoff sim` runs of this submission, one bench at one corner (typical,
+slow_cold and fast_hot), on the schematic, since no block is drawn yet. The
+figures are the same runs that `signoff run` repeats in CI, and ngspice gives
+the same numbers for the same deck. A figure marked pending is not met and is
+listed in signoff/pending.
 
 | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|
-| dc_fine_error | 2 LSB | 2 LSB (worst of -35, -10, +10, +35 nA) | typical | schematic | CI `signoff run` |
-| transfer_error | 3 % of full scale | 9.6 % worst (slow_cold fine +0.9), 9 of 12 runs within 3 %, pending | all three | schematic, DAC not drawn | CI `signoff run` |
-| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.039, 0.024 LSB (30 samples) | typical | schematic, DAC not drawn | CI `signoff run` |
-| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.038 %, 0.050 % | all three | schematic, DAC not drawn | CI `signoff run` |
-| noise_fine | 150 pA | 176.6 pA (typical, sink array), pending; a .noise estimate | all three | schematic | CI `signoff run` |
-| supply_ripple | 2 LSB | 20 to 153 LSB on vdd, overflow on vdd3, pending | all three | schematic | CI `signoff run` |
-| integrator_phase_margin | 60 deg | 76.9 deg worst | slow_cold | schematic | CI `signoff run` |
-| counter_amp_phase_margin | 55 deg | 66.5 deg worst | fast_hot | schematic | CI `signoff run` |
-| main_typical, coarse | 2 LSB | 0.43 LSB | typical | schematic | CI `signoff run` |
-| main_typical, fine | 2 LSB | 174 LSB, pending | typical | schematic | CI `signoff run` |
-| main_corners | 3 % of full scale | 0.33 to 1.6 % in five runs, 68 % fine at typical, pending | all three | schematic | CI `signoff run` |
-| supply_current | 90 uA | 77.6 uA | typical | schematic | CI `signoff run` |
+| dc_fine_error | 2 LSB | 1 LSB (worst of -35, -10, +10, +35 nA) | typical | schematic | `signoff sim ... dc_fine` |
+| transfer_error | 3 % of full scale | 2.19 % worst (fast_hot coarse +0.9), 12 of 12 runs within 3 % | all three | schematic, DAC not drawn | `signoff sim ... transfer` |
+| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.039, 0.024 LSB (30 samples) | typical | schematic, DAC not drawn | CI `signoff run` of the first cut |
+| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.038 %, 0.050 % | all three | schematic, DAC not drawn | CI `signoff run` of the first cut |
+| noise_fine | 150 pA | 176.6 pA (typical, sink array), pending; a .noise estimate | all three | schematic | CI `signoff run` of the first cut |
+| supply_ripple | 2 LSB | vdd: 2 LSB (typical), 8 LSB (slow_cold); vdd3: overflow, pending | all three | schematic | `signoff sim ... ripple` |
+| integrator_phase_margin | 60 deg | 76.9 deg worst | slow_cold | schematic | CI `signoff run` of the first cut |
+| counter_amp_phase_margin | 55 deg | 66.5 deg worst | fast_hot | schematic | CI `signoff run` of the first cut |
+| main_typical | 2 LSB | fine 1 LSB (-31 for -32), coarse 0.57 LSB | typical | schematic | `signoff sim ... scan` |
+| main_corners | 3 % of full scale | 0.45 % worst (fine 0 to 1 LSB, coarse 0.43 to 0.57 LSB) | all three | schematic | `signoff sim ... scan` |
+| supply_current | 90 uA | 77.4 uA | typical | schematic | `signoff sim ... scan` |
 
-The figures come from `signoff run` in `.ci/run` on a clean clone of the
-submission that added them. The whole CI run took 25 minutes on 8 cores, nearly
-all of it in the spec check. Its full
-table is left in build/signoff/fscv/spec/table.md, and every row still open is
-in signoff/pending with its figure and reason. A whole-channel fine
-frame costs about 3 CPU minutes at typical (dc_fine at +10 nA, 50 us of hold and
-two frames in 408 s, from the ngspice time in its run log).
+The rows of the first cut's CI run were not touched by this submission (no
+block changed). The channel rows moved because the channel decks now run at
+ngspice's own transient tolerance with a 20 ns step ceiling (design notes,
+note 12), and each channel run also counts its comparator decisions that
+disagree with out - Vth and its flips of cmp at the read edge. Every row still
+open is in signoff/pending with its figure and reason. A whole-channel fine
+frame now costs about 5 CPU minutes at typical: a fine scan of 1696 cycles,
+hold included, took 976 s of CPU time at a 25 ns step ceiling (design notes,
+note 12). The whole CI run on a clean clone
+is given in section 5.
 
 ## 3 Use
 
@@ -86,7 +91,15 @@ rows stay on the pending list `signoff run` ends in SIGNOFF OPEN.
 | cells/   | one SPICE subcircuit a block, and the level above |
 | rtl/     | conversion control |
 | benches/ | ngspice decks, one measured quantity each, and the electrode and channel fixtures |
-| tools/   | frame decoder and noise breakdown (Tcl) used by the decks |
+| tools/   | frame decoder, comparator decision check and noise breakdown (Tcl) used by the decks |
 | tests/   | tests of the tools, which write their known-answer inputs into build/tests at run time |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/     | design notes, design review table |
+
+## 5 Continuous integration
+
+`.ci/run` installs what it needs, builds the logic and runs `make test`. The
+last run on a clean clone of this submission took CIWALL minutes of wall time
+on 8 cores and CICPU CPU minutes (user time of `.ci/run`), nearly all of it in
+the channel transients of `signoff run`. Its full table is left in
+build/signoff/fscv/spec/table.md.
