@@ -213,11 +213,13 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     a breakpoint that follows a long step, is not pinned down further.
 
     With the 20 ns ceiling the `signoff sim` runs at all three corners gave
-    no flip in 30 channel runs but one, in the fine scan at fast_hot. That
-    one is of another kind: after a low decision at out - Vth of +4.5 mV,
+    no flip in the 36 channel runs that reached their count, except the fine
+    scan at fast_hot (1 flip) and the ripple run on vdd at fast_hot (10 flips
+    under the 1 MHz square, not yet read). The one in the scan is of another
+    kind: after a low decision at out - Vth of +4.5 mV,
     cmp rose over 0.2 ns and about ten steps of 9 ns or less while clk crossed
-    1.6 to 1.9 V, after the logic had read it. It is listed (row flips_scan)
-    and its cause is open.
+    1.6 to 1.9 V, after the logic had read it. Both are listed (rows
+    flips_scan and flips_ripple) and their causes are open.
 
     The wrong evaluations that remain at trtol = 1 all lie between +5.0 and
     +5.9 mV of out - Vth with a low decision, which is the comparator's own

@@ -52,7 +52,7 @@ listed in signoff/pending.
 | dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.039, 0.024 LSB (30 samples) | typical | schematic, DAC not drawn | CI `signoff run` of the first cut |
 | dac_accuracy_source, dac_accuracy_sink | 2 % | 0.038 %, 0.050 % | all three | schematic, DAC not drawn | CI `signoff run` of the first cut |
 | noise_fine | 150 pA | 176.6 pA (typical, sink array), pending; a .noise estimate | all three | schematic | CI `signoff run` of the first cut |
-| supply_ripple | 2 LSB | vdd: 2 LSB (typical), 8 LSB (slow_cold); vdd3: overflow, pending | all three | schematic | `signoff sim ... ripple` |
+| supply_ripple | 2 LSB | vdd: 2 LSB (typical), 8 LSB (slow_cold), 6 LSB (fast_hot); vdd3: overflow, pending | all three | schematic | `signoff sim ... ripple` |
 | integrator_phase_margin | 60 deg | 76.9 deg worst | slow_cold | schematic | CI `signoff run` of the first cut |
 | counter_amp_phase_margin | 55 deg | 66.5 deg worst | fast_hot | schematic | CI `signoff run` of the first cut |
 | main_typical | 2 LSB | fine 1 LSB (-31 for -32), coarse 0.57 LSB | typical | schematic | `signoff sim ... scan` |
