@@ -41,8 +41,8 @@ The blocks are listed in the table below.
 The table gives each row of the specification with its figure from the
 `signoff sim` runs of this submission, one bench at one corner (typical,
 slow_cold and fast_hot), on the schematic, since no block is drawn yet. The
-figures are the same runs that `signoff run` repeats in CI, and ngspice gives
-the same numbers for the same deck. A figure marked pending is not met and is
+figures are the same runs that `signoff run` repeats in CI, and the CI run of
+section 5 gave the same numbers. A figure marked pending is not met and is
 listed in signoff/pending.
 
 | row | limit | value | corner | source | run |
@@ -99,7 +99,8 @@ rows stay on the pending list `signoff run` ends in SIGNOFF OPEN.
 ## 5 Continuous integration
 
 `.ci/run` installs what it needs, builds the logic and runs `make test`. The
-last run on a clean clone of this submission took CIWALL minutes of wall time
-on 8 cores and CICPU CPU minutes (user time of `.ci/run`), nearly all of it in
-the channel transients of `signoff run`. Its full table is left in
+last run, on a clean clone of commit 407dc8c, took 61 minutes of wall time on
+8 cores and 434 CPU minutes (user time of `.ci/run`), nearly all of it in the
+34 channel transients of `signoff run`. It ended in SIGNOFF OPEN with every
+failing row on the pending list, and gave the figures of section 2 exactly. Its full table is left in
 build/signoff/fscv/spec/table.md.
