@@ -101,6 +101,6 @@ rows stay on the pending list `signoff run` ends in SIGNOFF OPEN.
 `.ci/run` installs what it needs, builds the logic and runs `make test`. The
 last run, on a clean clone of commit 407dc8c, took 61 minutes of wall time on
 8 cores and 434 CPU minutes (user time of `.ci/run`), nearly all of it in the
-34 channel transients of `signoff run`. It ended in SIGNOFF OPEN with every
+32 channel transients of `signoff run`. It ended in SIGNOFF OPEN with every
 failing row on the pending list, and gave the figures of section 2 exactly. Its full table is left in
 build/signoff/fscv/spec/table.md.
