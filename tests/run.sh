@@ -24,6 +24,7 @@ step rtl make rtl
 step frames      tclsh tests/test_frames.tcl
 step noise_share tclsh tests/test_noise_share.tcl
 step decisions   tclsh tests/test_decisions.tcl
+step mult        tclsh tests/test_mult.tcl
 
 # sign-off, whole, on every configuration
 for config in signoff/*.toml; do
