@@ -5,7 +5,7 @@ CONFIG  := signoff/fscv.toml
 VVP     := build/rtl/fscv_ctrl.vvp
 CORNER  ?= typical
 
-.PHONY: all rtl sim test signoff clean
+.PHONY: all rtl sim test signoff layout layout-png clean
 
 all: rtl
 
@@ -16,9 +16,9 @@ $(VVP): rtl/fscv_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-# fine-range scan at the typical corner: frame codes and the dopamine reading
+# one fine-range scan: frame codes and the dopamine step read back
 sim: rtl
-	signoff sim $(CONFIG) scan --corner $(CORNER) --at coarse=0
+	bash tools/sim_scan.sh $(CORNER)
 
 # what CI runs
 test: rtl
@@ -26,6 +26,21 @@ test: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# DAC layout in Magic batch, GDS only (drawn again on every call)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DAC_GDS := build/gds/fscv_dac.gds
+
+layout:
+	mkdir -p $(dir $(DAC_GDS))
+	rm -f $(DAC_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fscv_dac.tcl </dev/null >build/gds/fscv_dac.log 2>&1 \
+	  || { tail -20 build/gds/fscv_dac.log; exit 1; }
+	@test -s $(DAC_GDS) || { tail -20 build/gds/fscv_dac.log; exit 1; }
+
+# picture of the DAC layout for the documents
+layout-png: layout
+	$(PYTHON_EXE) tools/plot_layout.py $(DAC_GDS) doc/fscv_dac_layout.png
 
 clean:
 	rm -rf build

@@ -3,24 +3,31 @@ fscv whole channel, fine range, DC input at DAC code zero
 * dc_fine.spice  fine-range DC reading of the whole channel
 * ==============================================================================
 * Starts in hold with the input flowing, converts a discarded frame and reads
-* the second one, which is the first with valid high.
+* the second one, which is the first with valid high. With a background (code
+* above zero) a third frame is converted, so that the first valid frame can be
+* compared with a settled one.
 .param coarse = 0
 .param iin    = 10n
 .param code   = 0
 .param ida    = 0
 .param tclk   = 390.625n
-.param trst   = {128*tclk}
+* Without a background the electrode settles in a few of its 12.5 us time
+* constants, so the hold before release is 32 cycles at code zero.
+.param trst   = {code > 0 ? 128*tclk : 32*tclk}
 .param tstart = {(trst/tclk + 2.5)*tclk}
 .param fs     = {coarse > 0.5 ? 175n : 40n}
 .param lsb    = {coarse > 0.5 ? 350n/256 : 80n/512}
 .param nfr    = {coarse > 0.5 ? 256 : 512}
-.param tend   = {tstart + 2*nfr*tclk + tclk}
+.param nfrm   = {code > 0 ? 3 : 2}
+.param tend   = {tstart + nfrm*nfr*tclk + tclk}
 .param rip1   = 0
 .param rip2   = 0
 .param trip   = 1
 .include $ROOT/benches/fixture.spice
 * A step of 50 ns into the clock's rising edge let the regenerated latch flip
-* in the next step (cmp_flips); 20 ns steps keep it in its state.
+* in the next step (cmp_flips); 20 ns steps keep it in its state. KLU leaves
+* the time steps as they are and cuts the time per step by about a seventh.
+.options klu
 .tran 50n {tend} 0 20n
 
 * fine range, window on at code_ox, no triangle; a background of code x 80 nA
@@ -48,18 +55,19 @@ vp_lsb p_lsb 0 {lsb}
 vp_fs  p_fs  0 {fs}
 vp_iin p_iin 0 {iin}
 vp_ida p_ida 0 {ida}
+vp_nfm p_nfm 0 {nfrm}
 
 .control
 set num_threads=1
 * XSPICE sets trtol to 1, and it stays there: with xtrtol = 7 the comparator's
 * latch flipped inside one time step and fine frames read their sign wrong.
-save vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida we vcm vrail1#branch vrail2#branch clk xchan.cmp xchan.xafe.out xchan.xafe.vth
+save vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida p_nfm we vcm vrail1#branch vrail2#branch clk xchan.cmp xchan.xafe.out xchan.xafe.vth
 run
 
 * frame codes are decoded by tools/frames.tcl from this table
 set wr_singlescale
 set wr_vecnames
-wrdata frames.txt vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida
+wrdata frames.txt vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida p_nfm
 
 * comparator decisions are checked by tools/decisions.tcl from this table
 let cmp = v(xchan.cmp)
@@ -73,6 +81,9 @@ let nfr  = v(p_nfr)[0]
 let ta = t0 + 40*tclk
 let tb = t0 + nfr*tclk
 let te = t0 + 2*nfr*tclk
+let tr = t0 + nfr*tclk/4
+meas tran x_rel   find v(we) at=$&tr
+meas tran vcm_rel find v(vcm) at=$&tr
 meas tran x_min   min v(we) from=$&ta to=$&te
 meas tran x_max   max v(we) from=$&ta to=$&te
 meas tran vcm_avg avg v(vcm) from=$&ta to=$&te
@@ -82,7 +93,8 @@ meas tran i_vdd   avg vrail1#branch from=$&tb to=$&te
 meas tran i_vdd3  avg vrail2#branch from=$&tb to=$&te
 let x_vcm_max_mv = 1000*max(abs(x_max - vcm_avg), abs(x_min - vcm_avg))
 let supply_ua    = -1e6*(i_vdd + i_vdd3)
-print x_vcm_max_mv out_min out_max supply_ua
+let x_release_mv = 1000*(x_rel - vcm_rel)
+print x_vcm_max_mv x_release_mv out_min out_max supply_ua
 rusage time
 .endc
 .end

@@ -24,7 +24,9 @@ fscv whole channel, supply ripple on vdd or vdd3 during a fine conversion
 .param iin    = {rail < 1.5 ? isub + 10n : -isub - 10n}
 .include $ROOT/benches/fixture.spice
 * A step of 50 ns into the clock's rising edge let the regenerated latch flip
-* in the next step (cmp_flips); 20 ns steps keep it in its state.
+* in the next step (cmp_flips); 20 ns steps keep it in its state. KLU leaves
+* the time steps as they are and cuts the time per step by about a seventh.
+.options klu
 .tran 50n {tend} 0 20n
 
 * fine range, no triangle, code 13 on the array of the rail under test

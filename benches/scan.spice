@@ -25,7 +25,9 @@ fscv whole channel, scan with background subtraction and a dopamine step
 .param tend   = {tstart + 3*nfr*tclk + tclk}
 .include $ROOT/benches/fixture.spice
 * A step of 50 ns into the clock's rising edge let the regenerated latch flip
-* in the next step (cmp_flips); 20 ns steps keep it in its state.
+* in the next step (cmp_flips); 20 ns steps keep it in its state. KLU leaves
+* the time steps as they are and cuts the time per step by about a seventh.
+.options klu
 .tran 50n {tend} 0 20n
 
 * triangle on its rising (or falling) ramp, 0.2 V at the start

@@ -6,7 +6,9 @@ fscv whole channel, transfer at 0.9 of full scale in either range
 .param frac   = 0.9
 .param ida    = 0
 .param tclk   = 390.625n
-.param trst   = {128*tclk}
+* Without a background the electrode settles in a few of its 12.5 us time
+* constants, so the hold before release is 32 cycles.
+.param trst   = {32*tclk}
 .param tstart = {(trst/tclk + 2.5)*tclk}
 .param fs     = {coarse > 0.5 ? 175n : 40n}
 .param lsb    = {coarse > 0.5 ? 350n/256 : 80n/512}
@@ -18,7 +20,9 @@ fscv whole channel, transfer at 0.9 of full scale in either range
 .param trip   = 1
 .include $ROOT/benches/fixture.spice
 * A step of 50 ns into the clock's rising edge let the regenerated latch flip
-* in the next step (cmp_flips); 20 ns steps keep it in its state.
+* in the next step (cmp_flips); 20 ns steps keep it in its state. KLU leaves
+* the time steps as they are and cuts the time per step by about a seventh.
+.options klu
 .tran 50n {tend} 0 20n
 
 * window on at code zero, no triangle

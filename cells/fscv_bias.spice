@@ -50,19 +50,25 @@ xm_n_src       src_n_d iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=35 mult=3
 xm_nc_src      src_hv ncas src_n_d vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=35 mult=35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * thick-oxide cascode keeps the thin one below 1.8 V
 xm_hv_src      ph_g vdd src_hv vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_ph_diode_c  ph_g pcas ph_d vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=35 mult=35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_ph_diode    ph_d ph_g vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=35 mult=35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_ph_diode_c  ph_g pcas ph_d vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 m=35 mult=35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_ph_diode_1  ph_d_s ph_g vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=35 mult=35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_ph_diode_2  ph_d ph_g ph_d_s vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=35 mult=35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS cascode gate, 80 nA into a long diode
 xm_n_pcas      pcas_n iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_c_pcas      pcas vdd pcas_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_pcas_d      pcas pcas vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* de-integration source, 8 units and 27 more for coarse
-xm_p_src_f     src_f_d ph_g vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_pc_src_f    src_f pcas src_f_d vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_p_src_c     src_c_d ph_g vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=27 mult=27 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_pc_src_c    src_c pcas src_c_d vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=27 mult=27 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* de-integration source, 8 units and 27 more for coarse. The vdd3 bank's mirror
+* units are two W=8 L=16 in series (256 um2, the W/L of the NMOS unit), because
+* the thick-oxide PMOS matches worse: 4 um2 units spread the fine source ratio
+* by 8 % over 30 mismatch samples and 64 um2 units by 2.2 %.
+xm_p_src_f_1   src_f_d_s ph_g vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_p_src_f_2   src_f_d ph_g src_f_d_s vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_pc_src_f    src_f pcas src_f_d vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_p_src_c_1   src_c_d_s ph_g vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=27 mult=27 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_p_src_c_2   src_c_d ph_g src_c_d_s vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=27 mult=27 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_pc_src_c    src_c pcas src_c_d vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 m=27 mult=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * source steering, X or dump; the common node sits just above X, so 1.8 V
 * gates turn the far side off. Wells on vdd3 keep the node's capacitance low.

@@ -69,12 +69,15 @@ xc_int_3        plate    x        sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc_int_4        plate    x        sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * Extra capacitance at X lowers the crossover below the folding and mirror poles.
+* Eight units keep 60 degrees at slow_cold with the counter amplifier closed.
 xc_comp_1       x        vss      sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc_comp_2       x        vss      sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc_comp_3       x        vss      sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc_comp_4       x        vss      sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc_comp_5       x        vss      sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc_comp_6       x        vss      sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc_comp_7       x        vss      sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc_comp_8       x        vss      sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * ------------------------------------------------------------------------------
 * Hold control and switches

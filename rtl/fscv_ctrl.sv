@@ -4,7 +4,8 @@
 `timescale 1ns / 1ns
 
 module fscv_ctrl #(
-  parameter int LATE_CYCLES = 32
+  parameter int LATE_FINE   = 128,
+  parameter int LATE_COARSE = 64
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -89,13 +90,15 @@ module fscv_ctrl #(
       count_q <= count_q + {8'd0, ref_next};
     end
 
-  // Hold stays on for the first LATE_CYCLES of a frame that follows a hold, so
-  // that the DAC is steered to X under the follower and the parked charge of
-  // the release is absorbed before phase B ends.
+  // Hold stays on for the first LATE_FINE (LATE_COARSE) cycles of a frame that
+  // follows a hold. The DAC is then steered to X under the follower, and the
+  // charge that the follower parked on the electrode decays for about four
+  // electrode time constants before the integrator takes X.
+  wire [8:0] late = range_q ? 9'(LATE_COARSE) : 9'(LATE_FINE);
   always_ff @(posedge clk or negedge rst_q_n)
     if (!rst_q_n) hold <= 1'b1;
     else          hold <= boundary ? ~run_next | late_next
-                                   : ~run_q | (late_q & (cycle_next < LATE_CYCLES));
+                                   : ~run_q | (late_q & (cycle_next < late));
 
   always_ff @(posedge clk or negedge rst_q_n)
     if (!rst_q_n) begin

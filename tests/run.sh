@@ -18,7 +18,8 @@ step() {
 }
 
 # build from source
-step rtl make rtl
+step rtl    make rtl
+step layout make layout
 
 # own measurement code
 step frames      tclsh tests/test_frames.tcl

@@ -15,10 +15,12 @@ source [file join [file dirname [info script]] testlib.tcl]
 # frame's read time, so the decoder sees exactly the words given.
 proc write_table {name words args} {
     global work tclk
-    array set opt {nfr 512 lsb 156.25e-12 fs 40e-9 iin 10e-9 ida 0 release 32 ovr 0 vdd 1.8 drop {} garble 0}
+    array set opt {nfr 512 lsb 156.25e-12 fs 40e-9 iin 10e-9 ida 0 release {} ovr 0 vdd 1.8 drop {} garble 0 nfm {}}
     array set opt $args
+    if {$opt(release) eq ""} { set opt(release) [expr {$opt(nfr)/4}] }
     set t0 [expr {130.5*$tclk}]
     set columns {time vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida}
+    if {$opt(nfm) ne ""} { lappend columns p_nfm }
     set keep {}
     foreach column $columns { if {[lsearch -exact $opt(drop) $column] < 0} { lappend keep $column } }
     set path [file join $work $name.txt]
@@ -38,7 +40,7 @@ proc write_table {name words args} {
         set magnitude [expr {abs($word)}]
         lappend bits [expr {$word >= 0 ? $opt(vdd) : 0}]
         for {set bit 7} {$bit >= 0} {incr bit -1} { lappend bits [expr {($magnitude >> $bit) & 1 ? $opt(vdd) : 0}] }
-        set values [list $t $opt(vdd) [expr {$hold*$opt(vdd)}] [expr {$valid*$opt(vdd)}] [expr {$ovr*$opt(vdd)}] {*}$bits $t0 $opt(nfr) $opt(lsb) $opt(fs) $opt(iin) $opt(ida)]
+        set values [list $t $opt(vdd) [expr {$hold*$opt(vdd)}] [expr {$valid*$opt(vdd)}] [expr {$ovr*$opt(vdd)}] {*}$bits $t0 $opt(nfr) $opt(lsb) $opt(fs) $opt(iin) $opt(ida) $opt(nfm)]
         set line {}
         foreach column $columns value $values {
             if {[lsearch -exact $keep $column] >= 0} { lappend line $value }
@@ -80,9 +82,12 @@ check "transfer coarse error" {$status == 0 && abs([figure $output abs_err_pct_f
 lassign [run_frames scan [write_table scan_fine {-120 -128 -160} ida 5e-9]] status output
 check "scan exact step"       {$status == 0 && abs([figure $output da_err_lsb]) < 1e-9}
 check "scan step code"        {[figure $output da_code] == -32}
+check "scan step applied"     {abs([figure $output da_applied_na] - 5) < 1e-6}
+check "scan step read back"   {abs([figure $output da_read_na] - 32*80.0/512) < 1e-6}
 
 lassign [run_frames scan [write_table scan_swapped {-120 -160 -128} ida 5e-9]] status output
 check "scan frames swapped"   {$status == 0 && abs([figure $output da_err_lsb] - 64) < 1e-9}
+check "scan swapped reads back" {abs([figure $output da_read_na] + 32*80.0/512) < 1e-6}
 
 lassign [run_frames scan [write_table scan_ovr {-120 -128 -160} ida 5e-9 ovr 1]] status output
 check "scan fails on ovr"     {$status != 0}
@@ -102,6 +107,21 @@ lassign [run_frames dc [write_table dc_garbled {60 64} garble 1]] status output
 check "garbled value fails"   {$status != 0}
 lassign [run_frames dc [write_table dc_late {60 64} release 20]] status output
 check "early release fails"   {$status != 0}
+
+# release against a settled frame, in both orders, and a bad frame count
+lassign [run_frames dc [write_table dc_release {-92 -104 -100} iin -10e-9 nfm 3]] status output
+check "release three frames"  {$status == 0 && [figure $output code_f3] == -100}
+check "release error"         {abs([figure $output release_err_lsb] - 4) < 1e-9}
+check "release static error"  {abs([figure $output abs_err_lsb] - 40) < 1e-9}
+lassign [run_frames dc [write_table dc_release_rev {-92 -100 -104} iin -10e-9 nfm 3]] status output
+check "release error reversed" {$status == 0 && abs([figure $output release_err_lsb] - 4) < 1e-9}
+lassign [run_frames dc [write_table dc_two {60 64} nfm 2]] status output
+check "two frames no release" {$status == 0 && [figure $output release_err_lsb] eq ""}
+lassign [run_frames dc [write_table dc_nfm_bad {60 64 64 64} nfm 4]] status output
+check "four frames fail"      {$status != 0}
+
+lassign [run_frames transfer [write_table tr_coarse_fine_release {110 115} nfr 256 lsb [expr {350e-9/256}] fs 175e-9 iin [expr {0.9*175e-9}] release 128]] status output
+check "coarse at fine release fails" {$status != 0}
 lassign [run_frames dc [write_table dc_short {60}]] status output
 check "short run fails"       {$status != 0}
 lassign [run_frames nomode [write_table dc_mode {60 64}]] status output

@@ -35,6 +35,10 @@ proc read_table {path} {
     return [list $names $rows]
 }
 
+proc has_column {table name} {
+    return [expr {[lsearch -exact [lindex $table 0] $name] >= 0}]
+}
+
 proc column {table name} {
     set index [lsearch -exact [lindex $table 0] $name]
     if {$index < 0} { fail "no column $name" }
@@ -73,16 +77,17 @@ proc level_at {table name t} {
 
 # ------------------------------------------------------------------ frames
 set tclk 390.625e-9
-set late_cycles 32
 
 proc frame_time {table k} {
     global tclk
     return [expr {[first $table p_t0] + $k*[first $table p_nfr]*$tclk + $tclk/2}]
 }
 
-# hold must fall exactly late_cycles after the first frame boundary
+# hold must fall a quarter frame after the first frame boundary (fscv_ctrl's
+# LATE_FINE and LATE_COARSE)
 proc check_release {table} {
-    global tclk late_cycles
+    global tclk
+    set late_cycles [expr {[first $table p_nfr]/4}]
     set t0   [first $table p_t0]
     set hold [column $table hold]
     set time [column $table time]
@@ -126,13 +131,19 @@ proc figures {mode table} {
     set fs  [first $table p_fs]
     switch -- $mode {
         dc {
-            lassign [codes $table 2] code_f1 code_f2
+            set count [expr {[has_column $table p_nfm] ? int([first $table p_nfm]) : 2}]
+            if {$count != 2 && $count != 3} { fail "p_nfm is $count, expected 2 or 3" }
+            lassign [codes $table $count] code_f1 code_f2 code_f3
             set ideal [expr {[first $table p_iin]/$lsb}]
             say code_f1 $code_f1
             say code_f2 $code_f2
+            if {$count == 3} {
+                say code_f3 $code_f3
+                say release_err_lsb [expr {abs($code_f2 - $code_f3)}]
+            }
             say valid_first  [level_at $table valid [frame_time $table 1]]
             say valid_second [level_at $table valid [frame_time $table 2]]
-            say ovr_seen [ovr_seen $table 2]
+            say ovr_seen [ovr_seen $table $count]
             say abs_err_lsb  [expr {abs($code_f2 - $ideal)}]
             say gain_err_pct [expr {100.0*($code_f2/$ideal - 1)}]
         }
@@ -153,6 +164,8 @@ proc figures {mode table} {
             set expected [expr {-[first $table p_ida]/$lsb}]
             set error [expr {abs(($code_f3 - $code_f2) - $expected)}]
             say da_code [expr {$code_f3 - $code_f2}]
+            say da_applied_na [expr {1e9*[first $table p_ida]}]
+            say da_read_na    [expr {-1e9*($code_f3 - $code_f2)*$lsb}]
             say da_err_lsb $error
             say da_err_pct_fs [expr {100.0*$error*$lsb/$fs}]
         }

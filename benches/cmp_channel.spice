@@ -1,0 +1,122 @@
+fscv_cmp decisions, kickback and threshold memory in the channel's conditions
+* ==============================================================================
+* cmp_channel.spice  comparator decisions under the channel's source impedances
+* ==============================================================================
+.param vth  = {vdd/2}
+.param tc   = 390.625n
+.param hold = 64
+.param t1   = {1*hold*tc + tc/2 + 100n}
+.param t2   = {2*hold*tc + tc/2 + 100n}
+.param t3   = {3*hold*tc + tc/2 + 100n}
+.param t4   = {4*hold*tc + tc/2 + 100n}
+.param t5   = {5*hold*tc + tc/2 + 100n}
+.param t6   = {6*hold*tc + tc/2 + 100n}
+.param t7   = {7*hold*tc + tc/2 + 100n}
+.param t8   = {8*hold*tc + tc/2 + 100n}
+.param t9   = {9*hold*tc + tc/2 + 100n}
+
+* supplies and clock
+vdd  vdd  0 {vdd}
+vss  vss  0 0
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n {tc/2-1n} {tc})
+rclk clk_s clk 100
+
+* Vth from the filtered divider
+vinn inn_s 0 {vth}
+rinn inn_s inn 1.2meg
+cinn inn 0 30p
+
+* integrator output behind the plate switch
+rinp inp_s inp 5k
+cinp inp 0 300f
+
+* Each level is held for 64 cycles right after one of the opposite sign, and
+* the small ones follow the large ones. Steps sit 100 ns into the clock-low
+* half, after that cycle's decision and clear of both edges.
+vinp inp_s 0 pwl(0 {vth+150m}
++   {t1} {vth+150m} {t1+1n} {vth-5m}
++   {t2} {vth-5m}   {t2+1n} {vth+90m}
++   {t3} {vth+90m}  {t3+1n} {vth-2m}
++   {t4} {vth-2m}   {t4+1n} {vth+20m}
++   {t5} {vth+20m}  {t5+1n} {vth-150m}
++   {t6} {vth-150m} {t6+1n} {vth+5m}
++   {t7} {vth+5m}   {t7+1n} {vth-90m}
++   {t8} {vth-90m}  {t8+1n} {vth+2m}
++   {t9} {vth+2m}   {t9+1n} {vth-20m})
+
+* window for the kick, closed while the source steps
+vmask mask 0 pwl(0 0 100n 0 100.1n 1
++   {t1-1n} 1 {t1-0.9n} 0 {t1+40n} 0 {t1+40.1n} 1
++   {t2-1n} 1 {t2-0.9n} 0 {t2+40n} 0 {t2+40.1n} 1
++   {t3-1n} 1 {t3-0.9n} 0 {t3+40n} 0 {t3+40.1n} 1
++   {t4-1n} 1 {t4-0.9n} 0 {t4+40n} 0 {t4+40.1n} 1
++   {t5-1n} 1 {t5-0.9n} 0 {t5+40n} 0 {t5+40.1n} 1
++   {t6-1n} 1 {t6-0.9n} 0 {t6+40n} 0 {t6+40.1n} 1
++   {t7-1n} 1 {t7-0.9n} 0 {t7+40n} 0 {t7+40.1n} 1
++   {t8-1n} 1 {t8-0.9n} 0 {t8+40n} 0 {t8+40.1n} 1
++   {t9-1n} 1 {t9-0.9n} 0 {t9+40n} 0 {t9+40.1n} 1)
+
+xdut vdd vss inp inn clk q fscv_cmp
+cload q 0 10f
+
+* q read at the rising edge, as fscv_ctrl reads cmp
+.model cmp_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0 fall_delay=0
+.model cmp_dff d_dff clk_delay=0.1n set_delay=0.1n reset_delay=0.1n rise_delay=0.1n fall_delay=0.1n
+.model cmp_out dac_bridge out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n
+ain  [q clk] [d_q d_clk] cmp_in
+aff  d_q d_clk NULL NULL d_read NULL cmp_dff
+aout [d_read] [read] cmp_out
+
+.control
+set num_threads=1
+let tc    = 390.625e-9
+let hold  = 64
+let cycles = 10*hold + 1
+compose level values 150 (-5) 90 (-2) 20 (-150) 5 (-90) 2 (-20)
+
+save v(inp) v(inp_s) v(inn) v(read) v(mask)
+tran 1n 250.78125u 0 20n
+
+* kick on inp
+let kick = 1000*vecmax(abs(v(inp) - v(inp_s))*v(mask))
+set kick_mv = $&kick
+
+* The decision of cycle n is read at the rising edge that ends it, and Vth is
+* taken 2 ns before the falling edge that starts its evaluation. Level k holds
+* for the evaluations of cycles k*hold + 1 to (k + 1)*hold.
+linearize v(inn) v(read)
+let wrong = vector(10)*0
+let vth_max = 0
+let vth_min = 10
+let n = 0
+while n lt cycles
+  let k = floor((n - 1)/hold)
+  if n eq 0
+    let k = 0
+  end
+  let i_read = floor(((n + 1)*tc + tc/4)/1e-9 + 0.5)
+  let i_vth  = floor((n*tc + tc/2 - 2e-9)/1e-9 + 0.5)
+  let high   = v(read)[i_read] gt 0.5
+  let wanted = level[k] gt 0
+  if high ne wanted
+    let wrong[k] = wrong[k] + 1
+  end
+  let vth_now = v(inn)[i_vth]
+  if vth_now gt vth_max
+    let vth_max = vth_now
+  end
+  if vth_now lt vth_min
+    let vth_min = vth_now
+  end
+  let n = n + 1
+end
+
+print level wrong
+let wrong_5mv    = wrong[0] + wrong[1] + wrong[2] + wrong[4] + wrong[5] + wrong[6] + wrong[7] + wrong[9]
+let wrong_2mv    = wrong[3] + wrong[8]
+let vth_drift_mv = 1000*(vth_max - vth_min)
+let kick_inp_mv  = $kick_mv
+print wrong_5mv wrong_2mv kick_inp_mv vth_drift_mv
+rusage time
+.endc
+.end
