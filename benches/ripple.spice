@@ -21,7 +21,9 @@ fscv whole channel, supply ripple on vdd or vdd3 during a fine conversion
 .param rip1   = {rail < 1.5 ? 50m : 0}
 .param rip2   = {rail > 1.5 ? 50m : 0}
 .param isub   = 1.04u
-.param iin    = {rail < 1.5 ? isub + 10n : -isub - 10n}
+* The sign is a factor: ngspice drops the minus of a negated branch after ':'
+* without a word, so that rail 2 injected 1.05 uA and overflowed.
+.param iin    = {(rail < 1.5 ? 1 : -1)*(isub + 10n)}
 .include $ROOT/benches/fixture.spice
 * A step of 50 ns into the clock's rising edge let the regenerated latch flip
 * in the next step (cmp_flips); 20 ns steps keep it in its state. KLU leaves
