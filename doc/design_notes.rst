@@ -14,10 +14,11 @@ still on the input side of the threshold. The code is the number of such
 cycles, so the input is Iref k / 2N. The integrator is never reset, and the
 residue of one frame is carried into the next.
 
-In the frame that follows a hold, hold stays on for the first 32 cycles, so
-that a DAC code taken at the frame boundary is steered to X while the follower
-still holds it, and the release transient settles within a frame that is not
-read (rtl/fscv_ctrl.sv). Its count is not a reading and valid stays low.
+In the frame that follows a hold, hold stays on for the first quarter of the
+frame (128 cycles fine, 64 coarse), so that a DAC code taken at the frame
+boundary is steered to X while the follower still holds it, and the release
+transient settles within a frame that is not read (rtl/fscv_ctrl.sv). Its
+count is not a reading and valid stays low.
 
 2 Design changes
 ================
@@ -227,32 +228,813 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     impedances, note 4), not the simulator. They stay listed until the
     comparator's offset is below the 5 mV band.
 
+13. Loop margins with both loops on transistors. The first stability bench
+    measured the integrator with an ideal counter amplifier (a VCVS of gain
+    1e5 on CE) and the counter amplifier against an ideal WE source, although
+    both loops close through the same electrode. benches/stability.spice now
+    holds one subcircuit with fscv_int, fscv_ca, the electrode, the DAC at
+    code 13 as two equal noiseless 1.04 uA sources, 1 pF at X, 20 fF at out,
+    1 kOhm on vset and 6 pF on RE. Both amplifiers take ideal 1 uA bias
+    currents, as before, and not fscv_bias. Every measurement runs on its
+    own copy of that subcircuit with both loops closed, at the three
+    setpoints (VCM - 0.3 V, - 1.0 V, + 0.4 V), and the bench prints the worst
+    one.
+
+    The counter amplifier is cut between its output pin and CE, with Tian's
+    voltage and current injections as before. Cint lies inside fscv_int, so
+    the integrator loop has no branch outside the cell that can be cut.
+    Instead a current is injected at X in one copy and at out in another.
+    The four responses form the closed-loop impedance matrix between X and
+    out, and the loop gain is the return ratio of its non-reciprocal part,
+    taken as the path from X to out:
+
+    T = (z_xo - z_ox) z_xo / (z_xx z_oo - z_xo^2)
+
+    where z_ab is the voltage at a per unit current injected at b. Two checks
+    were run with ngspice directly and are not kept in the project. On a
+    behavioural loop whose VCM input takes another path than X, the formula
+    matched the return ratio of its controlled source to 1e-12, and the
+    follower estimate of the first bench (T = h / (1 - h), h = X / VCM) read
+    the margin 5.7 degrees high. On a copy of fscv_int with the plate switch
+    on a pin of its own, Tian's injections at that switch gave 59.08 degrees
+    and the formula 59.06 degrees (slow_cold, mid setpoint).
+
+    The table below gives the figures of `signoff sim signoff/fscv.toml
+    stability --corner CORNER` on the schematic, the worst setpoint first,
+    with those of the first bench for comparison. The follower estimate is
+    still printed (int_pm_follow_deg), from the same deck.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - figure
+         - typical
+         - slow_cold
+         - fast_hot
+       * - int_pm_deg (limit 60)
+         - 60.8
+         - 58.9
+         - 62.2
+       * - integrator crossover, mid setpoint
+         - 2.11 MHz
+         - 2.15 MHz
+         - 1.98 MHz
+       * - int_pm_follow_deg
+         - 67.4
+         - 65.1
+         - 69.3
+       * - int_pm_deg, first bench
+         - 80.4
+         - 76.9
+         - 84.5
+       * - ca_pm_deg (limit 55)
+         - 67.0
+         - 74.1
+         - 60.9
+       * - counter amplifier crossover, mid setpoint
+         - 399 kHz
+         - 395 kHz
+         - 374 kHz
+       * - ca_pm_deg, first bench
+         - 71.1
+         - 77.3
+         - 66.5
+       * - gm_x_ms (limit 0.6)
+         - 0.629
+         - 0.691
+         - 0.548
+
+    The integrator misses its 60 degree row at slow_cold by 1.1 degrees. Of
+    the 18 degrees lost against the first bench, about 6 come from the
+    follower estimate and about 11 from the counter amplifier. With the same
+    formula and an ideal counter amplifier the margin is 70.3 degrees at
+    slow_cold and the mid setpoint (a variant of the deck on the schematic,
+    run with ngspice directly). The ideal amplifier held the solution node
+    at AC ground at every frequency, so the electrode's 5 kOhm shunted X and
+    gave the integrator loop phase lead near its 2 MHz crossover. The
+    transistor counter amplifier crosses over near 400 kHz and no longer
+    holds the solution node there, so X sees several kOhm more through the
+    2 kOhm counter path and the amplifier's output, and the lead is mostly
+    lost. With the transistor counter amplifier and 1 uF from the solution
+    node to ground in the same variant, the margin came back to 70.3
+    degrees. The counter amplifier in turn loses 3 to 6 degrees, probably
+    because the integrator's loop gain is only about 10 dB between 30 kHz and 300 kHz
+    (typical) and X is not a firm ground at its crossover. The integrator's
+    gain margin is about 7 dB at typical (phase -180 degrees near 5.6 MHz,
+    read from the same AC sweep). It has no row.
+
+    More capacitance at X lowers the crossover
+    below the folding and mirror poles. An ideal capacitor added at X in the
+    same variant deck (transistor counter amplifier, mid setpoint) gave the
+    margins below, so two more units of xc_comp (about 10 pF, 5000 um2 of
+    MIM) were added to fscv_int (xc_comp_7 and xc_comp_8). With them the
+    deck gives 66.5, 65.0 and 67.6 degrees for the integrator and 66.7, 73.8
+    and 60.6 degrees for the counter amplifier at typical, slow_cold and
+    fast_hot (`signoff sim signoff/fscv.toml stability --corner CORNER`,
+    schematic). gm_x_ms does not move (0.629, 0.691, 0.548 mS).
+
+    .. list-table::
+       :header-rows: 1
+
+       * - added at X
+         - slow_cold
+         - ss_rc_low crossing (note 14)
+       * - none
+         - 59.1 deg, 2.15 MHz
+         - 56.9 deg, 2.34 MHz
+       * - 10 pF
+         - 64.8 deg, 1.79 MHz
+         - 64.1 deg, 1.88 MHz
+       * - 15 pF
+         - 66.9 deg, 1.66 MHz
+         - 66.6 deg, 1.72 MHz
+
+    `signoff sim` of the deck now takes 25 to 40 s a corner on the shared
+    machine instead of 4 s, mostly in the AC sweep of fourteen copies of
+    both amplifiers.
+
+14. Corner crossings. tools/crossings.sh runs the block benches (cmp,
+    cmp_channel since the second run, int_op, bias, dac, ca_triangle and
+    stability) at six crossings that the sign-off corners do not cover, each in its own folder under
+    build/crossings/, with ngspice 45 directly and at most two runs at a time.
+    Each deck gets the header that `signoff sim` writes (the kit's continuous
+    models with the corner's FET, resistor and capacitor parameter files, the
+    corner's rescap files, seed 1, temperature, vdd and vdd3), then the five
+    leaf cells. At vdd 1.8 V and vdd3 3.3 V the stability deck built this way
+    printed exactly the figures of `signoff sim` at typical. The script exits
+    with 1 when a run has an ngspice error, a non-zero exit or a row's figure
+    that is missing or not a number, and `tools/crossings.sh --report`
+    prints the tables again from the logs. A missing figure, an appended
+    error line, a non-zero exit, a missing exit file, a nan and a garbled
+    value were each planted in a copy of the logs, and each gave exit 1.
+
+    The crossings are listed below. Every run is on the schematic and
+    without mismatch, so the DNL figures are systematic only.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - crossing
+         - FET
+         - vdd
+         - vdd3
+         - temperature
+         - R and C
+       * - ss_hot_low
+         - ss
+         - 1.62 V
+         - 3.3 V
+         - 70 C
+         - typical
+       * - ff_cold_low
+         - ff
+         - 1.62 V
+         - 3.3 V
+         - 0 C
+         - typical
+       * - tt_vdd3_low
+         - tt
+         - 1.98 V
+         - 3.0 V
+         - 27 C
+         - typical
+       * - tt_vdd3_high
+         - tt
+         - 1.62 V
+         - 3.6 V
+         - 27 C
+         - typical
+       * - ff_rc_high
+         - ff
+         - 1.8 V
+         - 3.3 V
+         - 27 C
+         - high
+       * - ss_rc_low
+         - ss
+         - 1.8 V
+         - 3.3 V
+         - 27 C
+         - low
+
+    The script was run twice. The first run, on the cells before the changes
+    of notes 13, 15 and 20, missed integrator_phase_margin at ss_rc_low
+    (56.8 degrees) and put the de-integration source ratio 2.37 % high at
+    ff_cold_low and 1.65 % at ff_rc_high. The second run, on the cells of
+    this submission (`JOBS=1 bash tools/crossings.sh`, now with cmp_channel,
+    42 runs), ended without an ngspice error and exited with 0. Its figures
+    of the sign-off rows are given below (misses in bold). The script prints
+    every figure, and build/crossings/figures.txt holds them all.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - figure (row, limit)
+         - ss_hot_low
+         - ff_cold_low
+         - tt_vdd3_low
+         - tt_vdd3_high
+         - ff_rc_high
+         - ss_rc_low
+       * - cmp.hyst_mv (cmp_hysteresis, 0.2 to 0.6)
+         - 0.351
+         - 0.350
+         - 0.350
+         - 0.351
+         - 0.350
+         - 0.351
+       * - cmp.decision_ns (cmp_decision, 100 at most)
+         - 1.3
+         - 0.9
+         - 0.7
+         - 1.1
+         - 0.7
+         - 1.0
+       * - cmp_channel.wrong_5mv (cmp_channel_decisions, 0)
+         - 0
+         - 0
+         - 0
+         - 0
+         - **1**
+         - 0
+       * - cmp_channel.kick_inp_mv (cmp_channel_kick, 5 at most)
+         - 0.45
+         - 0.53
+         - 0.72
+         - 0.49
+         - 0.60
+         - 0.55
+       * - cmp_channel.vth_drift_mv (cmp_channel_vth_drift, 1 at most)
+         - 0.45
+         - 0.47
+         - 0.53
+         - 0.46
+         - 0.50
+         - 0.50
+       * - int_op.hold_x_err_mv (hold_x_error, 1 at most)
+         - **5.44**
+         - **4.67**
+         - **4.80**
+         - **4.93**
+         - **4.99**
+         - **4.74**
+       * - int_op.min_vds_margin_mv (int_headroom, 50 at least)
+         - 120.1
+         - 111.8
+         - 116.3
+         - 114.0
+         - 117.0
+         - 113.8
+       * - bias.dump_vcm_mv (dump_offset, within 200)
+         - 52.6
+         - 59.5
+         - -2.6
+         - 60.9
+         - 14.7
+         - 43.0
+       * - bias.snk_fine_ppm (within 2000)
+         - 179
+         - 223
+         - 408
+         - 181
+         - 341
+         - 252
+       * - bias.src_fine_ppm (within 2000)
+         - 350
+         - 384
+         - 345
+         - 441
+         - 459
+         - 343
+       * - dac.dnl_source_lsb, dac.dnl_sink_lsb (0.5 at most, no mismatch)
+         - 0.0004
+         - 0.0004
+         - 0.0003
+         - 0.0004
+         - 0.0004
+         - 0.0004
+       * - dac.err_source_pct, dac.err_sink_pct (2 at most)
+         - 0.037, 0.020
+         - 0.041, 0.024
+         - 0.014, 0.048
+         - 0.050, 0.020
+         - 0.035, 0.039
+         - 0.034, 0.030
+       * - ca_triangle.ce_min_v (ca_floor, 0.1 at least)
+         - 0.119
+         - 0.119
+         - 0.399
+         - 0.119
+         - 0.259
+         - 0.259
+       * - ca_triangle.re_err_max_mv (ca_vertex_error, 5 at most)
+         - 0.36
+         - 0.31
+         - 0.23
+         - 0.26
+         - 0.55
+         - 0.17
+       * - stability.int_pm_deg (integrator_phase_margin, 60 at least)
+         - 67.1
+         - 66.4
+         - 66.7
+         - 66.2
+         - 69.2
+         - 63.3
+       * - stability.ca_pm_deg (counter_amp_phase_margin, 55 at least)
+         - 66.8
+         - 66.6
+         - 66.6
+         - 66.6
+         - 71.8
+         - 58.0
+       * - stability.gm_x_ms (int_gm_x, 0.6 at least)
+         - **0.561**
+         - 0.657
+         - 0.637
+         - 0.621
+         - 0.613
+         - 0.644
+
+    Every block works at every crossing. The misses are these:
+
+    - hold_x_error misses at all six crossings (4.7 to 5.4 mV against 1 mV),
+      as at the sign-off corners, because the follower needs I/Gm across its
+      inputs at 3 uA.
+    - int_gm_x misses at ss_hot_low by 0.039 mS (0.561 mS). The input pair
+      runs in weak inversion, so its Gm falls with temperature, as at
+      fast_hot (0.548 mS).
+    - cmp_channel_decisions misses at ff_rc_high with one wrong decision at
+      5 mV. The run was not read further. The crossings are outside CI, so
+      this case is listed in signoff/pending (crossing_cmp_ff_rc_high), with
+      hold_x_error and int_gm_x, whose rows are listed already.
+
+    With the two compensation units of note 13 the integrator keeps 63.3
+    degrees at ss_rc_low, and with the vdd3 bank of note 20 the source ratio
+    stays within 460 ppm at every crossing.
+
+15. Comparator in the channel's conditions. The comparator bench
+    benches/cmp_channel.spice drives fscv_cmp as the channel does: the clock
+    through 100 Ohm with 1 ns edges, inp behind 5 kOhm and 300 fF, inn at Vth
+    behind 1.2 MOhm and 30 pF, and q read by an adc_bridge and a d_dff on the
+    rising edge. The input holds +150, -5, +90, -2, +20, -150, +5, -90, +2 and
+    -20 mV about Vth for 64 cycles each, so that every level follows one of the
+    opposite sign and the small ones follow the large ones. The deck runs at
+    default tolerances (trtol 1 under XSPICE) with a 20 ns step ceiling, and
+    prints the wrong decisions at 5 mV and above (wrong_5mv) and at 2 mV
+    (wrong_2mv), the largest deviation of inp from its source within a clock
+    edge (kick_inp_mv), and the spread of inn at the decisions over the
+    sequence (vth_drift_mv).
+
+    The landed StrongARM (note 4) gave, at typical: all 64 decisions at +5 mV
+    after -150 mV low, 55 of 64 at +2 mV low, a kick of 39.2 mV on inp and
+    0.59 mV of Vth spread. Vth behind its filter hardly moved at the decisions,
+    so the wrong decisions come from the comparator's own offset with these
+    source impedances (7.0 mV in the cmp bench) rather than from a memory of
+    the Vth filter. The kick on inp is at least 12 fC, which out passes to X
+    through Cint.
+
+    The comparator now has a continuous preamplifier ahead of the latch: an
+    NMOS pair of 10/4 um in weak inversion, 1 MOhm poly loads and a 330 kOhm
+    poly tail from the input common mode (Vth), 0.9 uA and a gain of 9.8 at
+    typical (operating point at +-5 mV, ngspice on the schematic). The latch's
+    kickback stops at the preamplifier outputs and the inputs see only the
+    pair's gates. Hysteresis is made in the preamplifier: the side that lost the
+    last decision drops across one more 3.4 kOhm resistor, which a wide PMOS
+    shorts on the other side. Its size follows a resistor ratio and the thermal
+    voltage, not the current. The 93 kOhm input resistors and the hysteresis
+    switches on the latch's drain nodes are gone.
+
+    The attempts, each `signoff sim signoff/fscv.toml BENCH --corner typical`
+    on the schematic unless stated:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - attempt
+         - wrong_5mv
+         - wrong_2mv
+         - kick_inp_mv
+         - hyst_mv
+         - offset_mv
+       * - landed comparator
+         - 64
+         - 55
+         - 39.2
+         - 0.40
+         - 6.98
+       * - preamplifier, 450 kOhm loads, latch input 8/0.5 um
+         - 0
+         - 0
+         - 5.50
+         - 0.65
+         - -2.65
+       * - as above, latch input 2/0.5 um, 100 fF on each preamplifier output, 650 kOhm loads
+         - 0
+         - 1
+         - 0.41
+         - 0.60
+         - -0.03
+       * - as above, hysteresis resistor 2.4 kOhm (w 0.69 um)
+         - 0
+         - 1
+         - 0.41
+         - 0.35
+         - 0.00
+       * - 1 MOhm loads, 50 fF on each output, latch cross-coupled NMOS 4/0.5 um (as built)
+         - 0
+         - 1
+         - 0.57
+         - 0.35
+         - -0.05
+       * - as built, preamplifier pair 14/6 um, cross-coupled NMOS 4/1 um (withdrawn)
+         - not run
+         - not run
+         - not run
+         - 0.40
+         - -0.08
+
+    In the first attempt the latch's input gates carried their channel charge
+    into the preamplifier outputs at each rising edge and lifted both from 1.56
+    to 2.75 V, 0.95 V above vdd, and the pair's gate-drain overlap passed 5.5 mV
+    of that to inp. Smaller latch input devices and a MOS capacitor on each
+    output bring the step there to about 0.07 V. Its static offset of -2.65 mV
+    went with the kick. For the first two rows the bench stepped its source
+    100 ns into the clock-high half; the later runs step it 100 ns after the
+    falling edge.
+
+    Under mismatch (30 samples, typical) the design of the fourth row gave an
+    offset spread of sigma 2.48 mV, from -3.85 to +4.88 mV, with 6 samples outside
+    +-3 mV. One sample run with each group's mismatch turned off in turn
+    (mult = 10000 on the other devices, ngspice directly) put 3.35 mV of its
+    4.45 mV offset on the latch's minimum cross-coupled NMOS pair, 1.05 mV on
+    the latch's input pair and 0.05 mV on the preamplifier's pair. The loads
+    went from 650 kOhm to 1 MOhm for a gain of 10 instead of 7, and the
+    cross-coupled NMOS from 1/0.15 to 4/0.5 um. That gave sigma 1.15 mV, from
+    -2.2 to +3.1 mV, with one sample 0.1 mV outside. A larger preamplifier
+    pair (14/6 um) and longer cross-coupled devices (4/1 um) made it worse
+    (sigma 1.43 mV, -2.98 to +3.48 mV) and let the hysteresis of single
+    samples fall to -0.10 mV, so they were withdrawn. The row cmp_offset
+    (within +-3 mV, 30 samples, typical) stays unmet at 3.1 mV after these
+    three attempts. What still sets the offset is not known: the one-sample
+    split above was run by hand, and such runs did not draw the same mismatch
+    as the signoff runs of the same seed.
+
+    The figures of the comparator as built, from `signoff sim
+    signoff/fscv.toml cmp --corner CORNER` (with --samples 30 at typical and
+    --samples 0 elsewhere) and `signoff sim signoff/fscv.toml cmp_channel
+    --corner CORNER`, all on the schematic, are listed below.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - figure
+         - typical
+         - slow_cold
+         - fast_hot
+       * - hyst_mv
+         - 0.35
+         - 0.30
+         - 0.35
+       * - decision_ns
+         - 0.8
+         - 1.4
+         - 0.6
+       * - idd_ua
+         - 1.15
+         - 0.80
+         - 1.73
+       * - wrong_5mv
+         - 0
+         - 0
+         - 0
+       * - wrong_2mv
+         - 1
+         - 2
+         - 0
+       * - kick_inp_mv
+         - 0.57
+         - 0.43
+         - 2.14
+       * - vth_drift_mv
+         - 0.50
+         - 0.45
+         - 0.52
+
+    The wrong decisions at 2 mV (one at typical, two at slow_cold) were, in the
+    run that listed them (slow_cold, 650 kOhm loads), the first evaluation
+    after each 92 mV step of the opposite sign, 290 ns after the step: the
+    preamplifier (about 1 MOhm and 80 fF at each output) has not yet recovered
+    from its saturated state. In the channel out moves by one packet a cycle
+    (1.56 mV fine, 6.84 mV coarse), so this case does not arise there. The Vth
+    spread of about 0.5 mV probably follows the input steps of up to 300 mV,
+    which the pair's gate capacitance couples into the 30 pF of the Vth
+    filter, rather than the decisions. This was not isolated by a separate
+    run.
+
+    The preamplifier's current comes from Vth across a poly resistor, because
+    the cell has no bias pin. The whole comparator draws 0.80 to 1.73 uA over
+    the corners (cmp bench, idd_ua). A bias pin from fscv_bias would need
+    a change of fscv_afe and was not made.
+
+    The planted fault tests/faults/cmp_narrow_pre.patch draws the inn-side
+    preamplifier device 8 um wide instead of 10 um. Applied to a copy, the
+    cmp_channel run at typical read all 64 decisions wrong at -5 mV and at
+    -2 mV (wrong_5mv 64, row cmp_channel_decisions unmet), against 0 and 1
+    without it.
+
+16. DAC layout. The subtraction DAC (cells/fscv_dac.spice) is drawn by one Magic script,
+    layout/fscv_dac.tcl, which `make layout` runs in batch to write
+    build/gds/fscv_dac.gds. Each unit is one vertical diffusion stripe that
+    holds the eight W=1.6 L=20 devices in series and the W=4 L=1 cascode
+    above them, with one contact between neighbouring gates for the inner
+    node that the bit shares. The gates of an array are horizontal
+    poly bars that run across all units. The 87 units of an array (25
+    reference, 62 for the five bits) sit in one row at a 5 um pitch, the
+    reference unit at the centre and mirrored pairs on both sides, handed out
+    so that each bit is spread evenly over the half row. Every group then has
+    its centroid on the centre unit. Because a stripe spans the full height
+    of the array, a gradient along y is common to all units. The two dummy
+    units of the netlist (16 devices) close the row at both ends, and every
+    gap between stripes, the two beside the dummies included, holds the same
+    column of substrate or well taps, so every unit has the same neighbours.
+    No dummy row is drawn above or below, because the ends of every stripe
+    are equal and the netlist holds no more dummies. The inner nodes of
+    the stacks are shared within a bit, as in the netlist, by one metal2
+    track a group over each gate. The steering switches, input buffers and
+    level shifters sit in one slice a bit above their array, next to the
+    rail columns that join x, dump, vdd and vss of the two halves. The MOS
+    devices of the slices come from the kit's Magic generators.
+
+    The blocks are placed as follows, from the bottom of the cell.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - block
+         - size (um)
+         - placement
+       * - sink array, 87 units and 2 dummies, nfet_01v8
+         - 447 x 177
+         - bottom, x from -3 to 443
+       * - sink slices, 6 of 21 um (buffer, switch pair)
+         - 126 x 20
+         - above the sink array, right end
+       * - source array, 87 units and 2 dummies, pfet_g5v0d10v5 in an nwell on vdd3
+         - 447 x 177
+         - above the sink slices
+       * - source slices, 6 of 43 um (buffer, level shifter, switch pair)
+         - 258 x 23
+         - above the source array, right end
+       * - rail columns, metal3
+         - 5 x 223
+         - right edge, from the sink slices to the source slices
+
+    The first extraction (`signoff extract signoff/fscv_dac.toml fscv_dac`)
+    shorted the nets in, c and t of every slice to vdd. The pin table of the
+    generated devices took W/2 with W written as the integer 1, which Tcl
+    divides to 0, so the gate stubs of the 1 um devices started on their
+    source and drain pads. The widths are now converted to real numbers.
+    The first DRC run then gave 886 LU.3 errors in the source array and 886
+    LU.2 errors in the sink array, because the stripes are 168 um tall and
+    had a tap row only below them.
+    A tap at every band between the gates, in every gap, and a tap row over
+    the cascodes, strapped in metal1, cleared them. With the slices at the
+    left end of the arrays, x carried 131 fF and dump 156 fF of wiring,
+    mostly in tracks across the whole array width. Moving the slices to the
+    right end, next to the rail columns, and trimming each track to its pins
+    gave 35 fF and 94 fF.
+
+    The figures below come from `signoff run signoff/fscv_dac.toml` on the
+    final layout (three corners, capacitance only). The DNL row runs
+    benches/dac.spice on the extracted netlist without mismatch, so it shows
+    the wiring and not the matching that the layout is meant to give.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - check
+         - result
+       * - DRC, Magic full rules
+         - no violation
+       * - LVS, netgen against cells/fscv_dac.spice
+         - 206 devices and 19 ports match, port order as in the subcircuit
+       * - area
+         - 194 080 um2 (456.0 x 425.6 um)
+       * - wiring capacitance (fscv_dac.wiring_fF)
+         - 27 845 fF, of which vss 16.2 pF, vdd3 15.8 pF, ib_src and ib_snk
+           7.7 pF each, dump 94 fF, bus_p 39 fF, x 35 fF
+       * - dac_dnl_source_layout, extracted, no mismatch
+         - 0.00033 LSB at typical, 0.00048 at slow_cold, 0.00024 at
+           fast_hot (at most 0.5); the schematic gives 0.00033 at typical
+           (`signoff sim signoff/fscv.toml dac --corner typical`, nominal)
+       * - planted fault dac_layout_msb_unit_on_bit3
+         - caught by the DNL row, 1.002 to 1.005 LSB at the three corners;
+           LVS fails on it as well (`--only lvs` on a patched copy)
+
+    The same bench was run on the extracted netlist with mismatch, where
+    every drawn device has its own draw, in 10 samples at typical (a
+    configuration equal to signoff/fscv_dac.toml with samples = 10 on the
+    row, `signoff sim ... dac --corner typical --samples 10 -j 2`). The
+    worst |DNL| was 0.006 to 0.022 LSB for the source array and 0.004 to
+    0.018 LSB for the sink array, and the worst current error 0.13 to
+    0.42 % and 0.11 to 0.28 %. These are far inside the limits of 0.5 LSB
+    and 2 %, but 10 samples are no yield figure.
+
+    The dac bench also prints the window-edge charge, which no row of
+    this configuration judges. On the nominal extracted netlist it grows
+    from 2.8 fC on the schematic (typical, same sim command) to 8.4 fC
+    (typical), 13.3 fC (slow_cold) and 6.8 fC (fast_hot) for the source
+    array, and is 1.4, 2.0 and 0.7 fC for the sink array. The 10 mismatch
+    samples at typical gave 7.6 to 12.8 fC (source) and 1.3 to 8.0 fC
+    (sink). This is inside the 15 fC of one fine LSB, but with little
+    margin at slow_cold, where no mismatch run was made. The likely cause
+    is the 12 fF of wiring on each level-shifter output, which the weak
+    pull-ups charge more slowly, but no run has separated it from the
+    39 fF on bus_p.
+
+    The 7.7 pF on each mirror gate line is the poly of the gate bars over
+    the gaps between stripes, and it adds to any filter that the gate line
+    gets.
+
+17. Release at a high DAC code. dc_fine at typical with code_ox 31 against a
+    2.48 uA background and 10 nA left read -97 for -64 with a late hold of
+    32 cycles. In hold the follower carries the whole background until the
+    frame boundary and X sits about 4 mV below VCM, so the electrode holds
+    some 10 pC that the first frame must absorb. The late hold now lasts a
+    quarter frame (128 cycles fine, 64 coarse, parameters LATE_FINE and
+    LATE_COARSE of fscv_ctrl), about four electrode time constants of
+    2.5 nF and 5 kOhm with the DAC already on X, and it falls inside the
+    frame that is not read, so it costs no run time. tools/frames.tcl checks
+    the release at a quarter frame.
+
+    With this hold the same run read -92, -105 and -103 in three frames and X
+    was 0.17 mV below VCM at release (`signoff sim signoff/fscv.toml dc_fine
+    --corner typical --at iin=-10n --at code=31`, schematic, with the
+    comparator of note 4). The settled frame still reads 39 LSB beyond -64.
+    That part does not come from the release. It is the static error of the
+    DAC at full code with the bias bank's reference (0.25 % of 2.48 uA is
+    40 fine LSB), which the DAC rows allow up to 2 % and which background
+    subtraction removes. The row release_at_full_code therefore compares the
+    first valid frame with the next one (figure release_err_lsb, 2 LSB in
+    this run), and the bench converts a third frame whenever the code is
+    above zero. dc_fine also prints X - VCM at release (x_release_mv).
+
+    With the comparator of note 15 the CI run of eac5a97 read -96, -103 and
+    -104 at typical (1 LSB, X 0.08 mV below VCM at release) and -105, -120
+    and -120 at slow_cold (0 LSB). At fast_hot the run stopped at 359 us,
+    in the second frame, with "Timestep too small" at the electrode's
+    solution node (xel.s). The cause is not found, and the row is listed.
+
+18. Reference noise in the DAC (attempt 2 on noise_fine). The noise bench
+    puts 58 % of the output noise at 1 kHz on the bias bank, almost all of it
+    in the reference diode xm_ref and the DAC source feed xm_n_dsrc (29 %
+    each at 1 kHz, 84 % of that thermal). A filter on each array's unit gate
+    line was tried: the units' gates (about 16 pF) hung on the reference's
+    gate through a PMOS held at Vgs = 0 in a well of its own, some 1e11 Ohm.
+    It removed the bank's share (0.004 %) and gave 109.9, 101.8 and 119.8 pA
+    at typical, slow_cold and fast_hot (noise bench, schematic, a .noise
+    estimate). It was not kept, because ngspice could not find the operating
+    point of the floating gate line in 2 of the 30 mismatch samples of the
+    dac bench (gmin and source stepping failed and the transient operating
+    point left the line off, so the unit current read 0.35 uA for 2.48 uA).
+    Two antiparallel diode-connected devices, W=1 and W=10, a thin-oxide
+    LVT device on the sink side and lower pivot tolerances all left 2 of 30
+    failing, on other samples. Only gmin = 1e-11 S for the whole deck cured
+    it, which would add 14 pA of leakage at every junction on X. A third
+    attempt, degeneration of the bank's NMOS and PMOS mirrors, is the next
+    step; it needs a resistor for every mirror of the bank.
+
+19. Cost of the channel runs. The CI run of the first cut with the settings
+    of note 12 took 434 CPU minutes, 32 channel transients of 640 to 1700
+    cycles at about 0.7 s a cycle under full load. A clock cycle takes about
+    110 accepted time steps (a cycle of a coarse transfer read step by step):
+    about 17 within each 1 ns clock edge, some 25 in the 10 ns after the
+    falling edge while the latch regenerates and out settles from its kick,
+    about 8 after each breakpoint while the step grows back, and about 15 at
+    the 20 ns ceiling. 22 % of all steps are rejected by the truncation-error
+    test and none by Newton (itl4 = 5 and 100 gave the same counts). The settings below were run on a coarse transfer
+    of 170 or 290 cycles (ngspice directly, the `signoff sim` deck at
+    typical). The runs of one set ran side by side, so their CPU times
+    compare within the set only.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - set
+         - setting
+         - steps
+         - iterations
+         - CPU
+       * - A, 170 cycles
+         - SPARSE, ngbehavior=hsa as signoff sets it (as landed)
+         - 24 914
+         - 92 218
+         - 175 s
+       * - A
+         - the same without ngbehavior=hsa
+         - 24 917
+         - 92 267
+         - 130 s
+       * - B, 170 cycles
+         - SPARSE (as landed)
+         - not counted
+         - not counted
+         - 187 s
+       * - B
+         - KLU
+         - not counted
+         - not counted
+         - 162 s
+       * - B
+         - KLU and device bypass
+         - not counted
+         - not counted
+         - 112 s
+       * - C, 290 cycles, bypass on
+         - pulse clock, 1 ns edges
+         - 42 202
+         - 156 034
+         - 179 s
+       * - C
+         - clock as a smooth tanh of a sine, no breakpoints
+         - 34 035
+         - 169 391
+         - 171 s
+       * - C
+         - pulse clock, 2 ns edges
+         - 42 502
+         - 159 010
+         - 155 s
+
+    Device bypass is wrong here: with it X sat at 0.96 V instead of 1.40 V
+    and Vth at 0.74 V during hold, in a coarse transfer and in a coarse scan
+    (x_vcm_max_mv 962), so it is not used. The hsa compatibility mode that
+    signoff sets costs 35 % for the same iterations, and it stays. The channel
+    decks now use KLU. The hold before release is 32 cycles where no
+    background is drawn (dc_fine at code zero, transfer), since the electrode
+    settles in a few of its 12.5 us time constants and the first frame is
+    not read; it stays 128 cycles in the scan, ripple and high-code runs.
+    The clock stays at 1 ns edges. Together these do not reach the 180 CPU
+    minutes that a machine of 2 cores needs. The CI run of eac5a97, with two
+    more high-code runs, the comparator's 30 mismatch samples and the DAC's
+    own sign-off, took 511 CPU minutes and 81 minutes of wall time on 8
+    cores (README section 6).
+
+20. De-integration ratios under mismatch. Two own rows hold the fine
+    de-integration sink and source against 80 nA in each of 30 fixed-seed
+    mismatch samples at typical within 1.5 %, which moves a reading at 0.9
+    of full scale by 1.35 % of full scale, under half the transfer limit.
+    The sink, built from 64 um2 NMOS units, spread from -0.93 % to +0.71 %.
+    The source spread from -8.2 % to +8.0 %, because its vdd3 PMOS bank used
+    4 um2 units (W=1 L=4). Units of W=4 L=16 gave -2.19 % to +2.17 %, and
+    mirror units of two W=8 L=16 in series (256 um2, the W/L of the NMOS
+    unit; cascodes W=4 L=16) give -1.09 % to +0.87 % (`signoff sim
+    signoff/fscv.toml bias --corner typical`, schematic). The nominal source
+    ratio moved from 386 to 400 ppm.
+
+21. Ripple on vdd3 was a bench fault. The ripple run on rail 2 overflowed in
+    every frame at every corner, before its square started. Its bench
+    current was written {rail < 1.5 ? isub + 10n : -isub - 10n}, and ngspice
+    evaluates the negated branch after ':' without its minus (a deck with
+    only that expression prints +1.05 uA, with ngbehavior=hsa and without;
+    {rail < 1.5 ? isub : -isub} stops with "wrongly determined negation").
+    So rail 2 injected 1.05 uA on top of the source array's 1.04 uA instead
+    of drawing it, out ran into its rail at 2 uA and X rose 27 mV in the 70
+    cycles after the release (typical, ngspice on the `signoff sim` deck).
+    The sign is now a factor of the whole current. No other deck negates a
+    ternary branch.
+
 3 Open problems
 ===============
 
-The rows below are unmet at the typical corner in the `signoff sim` runs of
-this submission (schematic, trtol = 1, 20 ns step ceiling). Each is listed in
-signoff/pending with its figure.
+The rows below are unmet in the CI run of eac5a97 (schematic, trtol = 1,
+20 ns step ceiling, KLU) or, for the ripple runs on vdd3, in the `signoff
+sim` runs of df5f4b2. Each is listed in signoff/pending with its figure.
 
-- The comparator's offset in the channel is about +6 mV, so out - Vth
-  settles around that level and evaluations between +5 and +7 mV take a low
-  decision. They are counted as wrong against the 5 mV band in every
-  channel run (4 to 96 a run). The offset is static and costs no accuracy by
-  itself, but it comes from the kickback charging the Vth filter, which also
-  gives the threshold a memory of the last decisions.
-- The source array at a high code in the fine range misreads: code_ox 31
-  against 2.48 uA reads -97 for -64 (dc_fine at -10 nA), and the ripple run
-  on vdd3, at code_ox 13, overflows. The follower needs I/Gm across its
-  inputs, so in hold X sits 4.4 to 5.6 mV from VCM at 3 uA (row
-  hold_x_error), and the 32 cycles of late hold do not absorb the charge
-  that this parks on the electrode.
-- The noise row is 18 % over, from the bias bank's flicker noise in the DAC
-  references and from the integrator's recycling mirrors.
-- X moves by about 0.7 mV at each clock edge, which probably comes from the
-  comparator's kickback through Cint and would explain most of the 2.4 mV
-  excursion of X in the scans. This has not been shown by a separate run.
-
-Three figures that were listed as unmet with an unknown cause were met once the
-channel decks ran at trtol = 1: the fine scan at typical (main_typical, 1 LSB),
-the coarse transfer at 0.9 and 0.98 of full scale (1.4 % and 1.2 %, from 5.6 %
-and 5.0 %), and the ripple run on vdd at typical (2 LSB, from 28 LSB).
+- The noise row is 18 % over (176.9 pA). The bias bank's reference diode and
+  DAC feed give 58 % of the output noise at 1 kHz, mostly thermal, and the
+  integrator's recycling mirrors most of the rest. The gate-line filter of
+  note 18 met the row but could not be kept; degeneration of the bank's
+  mirrors is the next attempt.
+- At slow_cold the comparator's decisions disagree with out - Vth beyond
+  5 mV in six channel runs (1 to 33 a run), in the coarse transfers, the
+  fine scan and both ripple runs. These runs were not yet read. At the other
+  corners every channel run counts 0.
+- The comparator's offset under mismatch reaches 3.1 mV in 1 of 30 samples
+  (limit 3 mV) after three attempts (note 15). The preamplifier takes its
+  current from Vth across a resistor, because the cell has no bias pin.
+- The follower holds X 4.4 to 5.6 mV from VCM at 3 uA (hold_x_error). The
+  quarter-frame late hold absorbs the charge that this parks on the
+  electrode (note 17), so no reading depends on it any more, but the row
+  stays unmet.
+- The high-code release at fast_hot stops with "Timestep too small" at the
+  electrode's solution node (note 17).
+- X still moves 2.2 to 2.3 mV in the scans (scan_x_excursion), although the
+  comparator's kick on its input fell from 39 to 0.6 mV. The cause of the
+  rest is not found.
+- Gm at X is 0.548 mS at fast_hot (int_gm_x).
+- The channel rows simulate the DAC's schematic, not its extraction (note
+  16 and README section 3).
+- CI takes 511 CPU minutes, over the 180 at which a machine of 2 cores would
+  finish it within 120 minutes (note 19).

@@ -102,11 +102,11 @@ what was built.
      - coverage
    * - 1
      - A steady input near coarse full scale overflows the first frame after hold, which is then held again, without end.
-     - The frame after a hold releases hold 32 cycles late, so its input is integrated over 32 cycles less than the reference can remove.
+     - The frame after a hold releases hold a quarter frame late (64 cycles coarse), so its input is integrated over 64 cycles less than the reference can remove.
      - row transfer_near_full_scale (coarse, 0.98 of full scale, both signs)
    * - 2
      - Connecting the DAC at the moment of release moves X and overflows the first frame on every retry.
-     - The DAC is steered to X at the frame boundary while hold is still on for 32 cycles; the DAC stays connected in a hold after ovr.
+     - The DAC is steered to X at the frame boundary while hold is still on for a quarter frame; the DAC stays connected in a hold after ovr.
      - row release_at_full_code (code 31 against 2.48 uA)
    * - 3
      - The ripple bench runs at code 0 and cannot see ripple through the DAC.
@@ -116,3 +116,66 @@ what was built.
      - The sink array is never used in a channel run or in the noise row.
      - The coarse scan also runs in the reduction window with code_red 12; the noise figure is the worse of the two arrays at code 13.
      - row scan_reduction_window; noise bench prints both arrays
+
+3 Cases from the review of the first cut
+========================================
+
+The landed waveforms of the first cut were read against the channel's
+decisions and nine repairs were named. The table gives each with its severity,
+the fix as built or the reason for none, and the bench or row that covers it.
+Figures of the rows are in README section 2 and in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix as built
+     - coverage
+   * - RV1
+     - With xtrtol = 7 the comparator's regenerated latch flipped within one time step, and a fine frame read +6 for about -168.
+     - every channel figure in doubt
+     - The channel decks run at trtol 1 with a 20 ns step ceiling and KLU (design notes, notes 12 and 19). Each channel run saves clk, cmp, out and Vth.
+     - tools/decisions.tcl in every channel bench; rows decisions_* and flips_* at every corner of their rows' points
+   * - RV2
+     - At default tolerances 19 changes of cmp within 0.1 ns after a rising edge remained.
+     - a flip at the read edge is a wrong sign
+     - Each came after a step of 44 to 49 ns ending on the rising-edge breakpoint; the 20 ns ceiling removes them (note 12). The comparator now has a preamplifier ahead of the latch (note 15).
+     - flips_* rows; bench cmp_channel (holds of +-2 to +-150 mV for 64 cycles after the opposite sign, q read by a d_dff), rows cmp_channel_decisions, cmp_channel_kick, cmp_channel_vth_drift at every corner
+   * - RV3
+     - The kickback charged the Vth filter with the decision history, so the threshold remembered the last codes.
+     - accuracy near zero input
+     - A resistively loaded preamplifier isolates the latch; the inputs see a static gate load. The cmp_channel bench showed that the landed comparator's wrong decisions came from its 7 mV static offset with these source impedances more than from the memory.
+     - rows cmp_channel_decisions, cmp_channel_vth_drift; cmp_offset under 30 mismatch samples (unmet, pending)
+   * - RV4
+     - The comparator kicked out by +50 and -18 mV at the clock edges, and X moved 0.8 mV through Cint.
+     - accuracy, row scan_x_excursion
+     - As RV3. The kick on inp behind 5 kOhm and 300 fF fell from 39.2 to 0.57 mV in the cmp_channel bench.
+     - rows cmp_channel_kick and scan_x_excursion
+   * - RV5
+     - Code 31 against 2.48 uA read -97 for -64, and the ripple run on vdd3 overflowed.
+     - blocks release_at_full_code and supply_ripple
+     - The late hold lasts a quarter frame with the DAC on X (note 17). The row now compares the first valid frame with the next one, because the settled reading carries the DAC's static full-code error (40 LSB, within the DAC rows). The follower's I/Gm error is not reduced. The overflow on vdd3 was a bench fault: the rail-2 current lost its sign in ngspice's parameter parser (note 21).
+     - row release_at_full_code at every corner; dc_fine prints x_release_mv; row supply_ripple; hold_x_error (unmet, pending)
+   * - RV6
+     - The stability bench replaced the counter amplifier by a controlled source.
+     - margins not measured under real loads
+     - One deck with fscv_int, fscv_ca and the electrode on transistors; each loop read with the other closed (note 13). The integrator lost 18 degrees against the first bench, and two more compensation units at X (10 pF) bring it to 65 degrees at slow_cold.
+     - rows integrator_phase_margin, counter_amp_phase_margin and int_gm_x at every corner
+   * - RV7
+     - Five devices of fscv_ca carried m without mult, so their mismatch was that of one finger.
+     - mismatch runs wrong in the tails
+     - mult equal to m on every kit device.
+     - tools/check_mult.tcl on every cell, with tests/test_mult.tcl in CI
+   * - RV8
+     - Default tolerances cost 1.6 to 2 times the CPU, and CI took 434 CPU minutes.
+     - CI would not finish on 2 cores
+     - KLU and a 32-cycle hold where no background is drawn; device bypass gave wrong operating points and is not used (note 19). Not enough: the channel runs stay above 180 CPU minutes.
+     - README section 5 gives CI's wall and CPU time; the counts of RV1 stay in every run
+   * - RV9
+     - The bias bank's noise reaches X through the DAC mirror gates (60 % at 1 kHz).
+     - blocks noise_fine
+     - A pseudo-resistor filter on the unit gate lines met the row (109.9 pA) but was withdrawn, because ngspice could not find its operating point in 2 of 30 mismatch samples (note 18). Degeneration of the bank is next.
+     - row noise_fine (unmet, pending); noise prints each block's share at 1 kHz

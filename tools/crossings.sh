@@ -29,7 +29,7 @@ crossings=(
   "ff_rc_high     ff      1.8   3.3  27   high    high"
   "ss_rc_low      ss      1.8   3.3  27   low     low"
 )
-benches=(cmp int_op bias dac ca_triangle stability)
+benches=(cmp cmp_channel int_op bias dac ca_triangle stability)
 
 # the kit's parameter files call the typical corner nom
 param_name() { [ "$1" = typical ] && echo nom || echo "$1"; }
