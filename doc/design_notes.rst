@@ -836,7 +836,7 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     every drawn device has its own draw, in 10 samples at typical (a
     configuration equal to signoff/fscv_dac.toml with samples = 10 on the
     row, `signoff sim ... dac --corner typical --samples 10 -j 2`). The
-    worst |DNL| was 0.006 to 0.022 LSB for the source array and 0.004 to
+    worst absolute DNL was 0.006 to 0.022 LSB for the source array and 0.004 to
     0.018 LSB for the sink array, and the worst current error 0.13 to
     0.42 % and 0.11 to 0.28 %. These are far inside the limits of 0.5 LSB
     and 2 %, but 10 samples are no yield figure.

@@ -94,7 +94,7 @@ Two commands do all the set-up on a machine with the tools below.
 
 | command | what it does |
 |---|---|
-| `make sim`  | builds the logic and runs one fine-range scan at the typical corner (15 to 25 minutes on one core, said before it starts), then prints the dopamine step applied and read back in nA |
+| `make sim`  | builds the logic and runs one fine-range scan at the typical corner (12 to 20 minutes on one core, said before it starts; 12.4 minutes at commit 675ccc0), then prints the dopamine step applied and read back in nA |
 | `make test` | what CI runs: builds the logic, runs the own tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
 The project needs ngspice 45 with d_cosim and the Icarus library, Icarus
