@@ -883,8 +883,12 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     With the comparator of note 15 the CI run of eac5a97 read -96, -103 and
     -104 at typical (1 LSB, X 0.08 mV below VCM at release) and -105, -120
     and -120 at slow_cold (0 LSB). At fast_hot the run stopped at 359 us,
-    in the second frame, with "Timestep too small" at the electrode's
-    solution node (xel.s). The cause is not found, and the row is listed.
+    790 cycles after the first boundary, at a falling clock edge in phase B
+    of the second frame, with "Timestep too small" at the electrode's
+    solution node (xel.s). Up to there out and the decisions were those of
+    a normal conversion, and the last steps fell to 15 to 50 ps. Whether
+    the cause is numerical or in the circuit is not found, and the row is
+    listed.
 
 18. Reference noise in the DAC (attempt 2 on noise_fine). The noise bench
     puts 58 % of the output noise at 1 kHz on the bias bank, almost all of it
