@@ -69,54 +69,21 @@ aout [d_read] [read] cmp_out
 
 .control
 set num_threads=1
-let tc    = 390.625e-9
-let hold  = 64
-let cycles = 10*hold + 1
-compose level values 150 (-5) 90 (-2) 20 (-150) 5 (-90) 2 (-20)
-
-save v(inp) v(inp_s) v(inn) v(read) v(mask)
+save v(clk) v(read) v(inp) v(inp_s) v(inn) v(mask)
 tran 1n 250.78125u 0 20n
 
 * kick on inp
-let kick = 1000*vecmax(abs(v(inp) - v(inp_s))*v(mask))
-set kick_mv = $&kick
+let kick_inp_mv = 1000*vecmax(abs(v(inp) - v(inp_s))*v(mask))
+print kick_inp_mv
 
-* The decision of cycle n is read at the rising edge that ends it, and Vth is
-* taken 2 ns before the falling edge that starts its evaluation. Level k holds
-* for the evaluations of cycles k*hold + 1 to (k + 1)*hold.
-linearize v(inn) v(read)
-let wrong = vector(10)*0
-let vth_max = 0
-let vth_min = 10
-let n = 0
-while n lt cycles
-  let k = floor((n - 1)/hold)
-  if n eq 0
-    let k = 0
-  end
-  let i_read = floor(((n + 1)*tc + tc/4)/1e-9 + 0.5)
-  let i_vth  = floor((n*tc + tc/2 - 2e-9)/1e-9 + 0.5)
-  let high   = v(read)[i_read] gt 0.5
-  let wanted = level[k] gt 0
-  if high ne wanted
-    let wrong[k] = wrong[k] + 1
-  end
-  let vth_now = v(inn)[i_vth]
-  if vth_now gt vth_max
-    let vth_max = vth_now
-  end
-  if vth_now lt vth_min
-    let vth_min = vth_now
-  end
-  let n = n + 1
-end
-
-print level wrong
-let wrong_5mv    = wrong[0] + wrong[1] + wrong[2] + wrong[4] + wrong[5] + wrong[6] + wrong[7] + wrong[9]
-let wrong_2mv    = wrong[3] + wrong[8]
-let vth_drift_mv = 1000*(vth_max - vth_min)
-let kick_inp_mv  = $kick_mv
-print wrong_5mv wrong_2mv kick_inp_mv vth_drift_mv
+* decisions by level and the drift of Vth are counted by tools/cmp_levels.tcl
+set wr_singlescale
+set wr_vecnames
+let clk   = v(clk)
+let read  = v(read)
+let inp_s = v(inp_s)
+let inn   = v(inn)
+wrdata cmp_levels.txt clk read inp_s inn
 rusage time
 .endc
 .end

@@ -311,11 +311,11 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     slow_cold and the mid setpoint (a variant of the deck on the schematic,
     run with ngspice directly). The ideal amplifier held the solution node
     at AC ground at every frequency, so the electrode's 5 kOhm shunted X and
-    gave the integrator loop phase lead near its 2 MHz crossover. The
+    gave the integrator loop extra phase near its 2 MHz crossover. The
     transistor counter amplifier crosses over near 400 kHz and no longer
     holds the solution node there, so X sees several kOhm more through the
-    2 kOhm counter path and the amplifier's output, and the lead is mostly
-    lost. With the transistor counter amplifier and 1 uF from the solution
+    2 kOhm counter path and the amplifier's output, and the extra phase is
+    mostly lost. With the transistor counter amplifier and 1 uF from the solution
     node to ground in the same variant, the margin came back to 70.3
     degrees. The counter amplifier in turn loses 3 to 6 degrees, probably
     because the integrator's loop gain is only about 10 dB between 30 kHz and 300 kHz
@@ -424,7 +424,10 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     this submission (`JOBS=1 bash tools/crossings.sh`, now with cmp_channel,
     42 runs), ended without an ngspice error and exited with 0. Its figures
     of the sign-off rows are given below (misses in bold). The script prints
-    every figure, and build/crossings/figures.txt holds them all.
+    every figure, and build/crossings/figures.txt holds them all. A third
+    run (`JOBS=4 bash tools/crossings.sh`), after the decision counts of
+    cmp_channel moved into tools/cmp_levels.tcl (note 15), printed the same
+    figures and exited with 0.
 
     .. list-table::
        :header-rows: 1
@@ -580,11 +583,15 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     rising edge. The input holds +150, -5, +90, -2, +20, -150, +5, -90, +2 and
     -20 mV about Vth for 64 cycles each, so that every level follows one of the
     opposite sign and the small ones follow the large ones. The deck runs at
-    default tolerances (trtol 1 under XSPICE) with a 20 ns step ceiling, and
-    prints the wrong decisions at 5 mV and above (wrong_5mv) and at 2 mV
-    (wrong_2mv), the largest deviation of inp from its source within a clock
-    edge (kick_inp_mv), and the spread of inn at the decisions over the
-    sequence (vth_drift_mv).
+    default tolerances (trtol 1 under XSPICE) with a 20 ns step ceiling. It
+    prints the largest deviation of inp from its source within a clock edge
+    (kick_inp_mv) and writes clk, the flip-flop's output, the source and inn
+    into a table. tools/cmp_levels.tcl (with tests/test_cmp_levels.tcl, 13
+    checks) reads it and prints the wrong decisions at 5 mV and above
+    (wrong_5mv) and at 2 mV (wrong_2mv), and the spread of inn at the
+    decisions over the sequence (vth_drift_mv). The counts were first made in
+    the deck's control script; moved into the tool, they gave the same
+    figures at the three corners and with the planted fault (64).
 
     The landed StrongARM (note 4) gave, at typical: all 64 decisions at +5 mV
     after -150 mV low, 55 of 64 at +2 mV low, a kick of 39.2 mV on inp and
@@ -677,8 +684,8 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     samples fall to -0.10 mV, so they were withdrawn. The row cmp_offset
     (within +-3 mV, 30 samples, typical) stays unmet at 3.1 mV after these
     three attempts. What still sets the offset is not known: the one-sample
-    split above was run by hand, and such runs did not draw the same mismatch
-    as the signoff runs of the same seed.
+    split above was run with ngspice directly, and such runs did not draw
+    the same mismatch as the signoff runs of the same seed.
 
     The figures of the comparator as built, from `signoff sim
     signoff/fscv.toml cmp --corner CORNER` (with --samples 30 at typical and

@@ -26,6 +26,7 @@ step frames      tclsh tests/test_frames.tcl
 step noise_share tclsh tests/test_noise_share.tcl
 step decisions   tclsh tests/test_decisions.tcl
 step mult        tclsh tests/test_mult.tcl
+step cmp_levels  tclsh tests/test_cmp_levels.tcl
 
 # sign-off, whole, on every configuration
 for config in signoff/*.toml; do

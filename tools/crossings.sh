@@ -76,13 +76,18 @@ write_deck() {
   echo "$dir"
 }
 
+# A bench whose figures come from a post script (cmp_channel) gets it here too.
 run_one() {
   cd "$1"
   local rc=0
   ngspice -b run.sp > run.log 2>&1 || rc=$?
+  if [ "$rc" = 0 ] && [ "$(basename "$1")" = cmp_channel ]; then
+    tclsh "$root/tools/cmp_levels.tcl" cmp_levels.txt >> run.log 2>&1 || rc=$?
+  fi
   echo "$rc" > rc
 }
 export -f run_one
+export root
 
 # ------------------------------------------------------------------------------
 # Runs, at most $jobs at a time

@@ -113,7 +113,7 @@ the klayout module of $PYTHON_EXE.
 | rtl/     | conversion control |
 | layout/  | Magic Tcl script of the DAC |
 | benches/ | ngspice decks, one measured quantity each, and the electrode and channel fixtures |
-| tools/   | frame decoder, comparator decision check and noise breakdown (Tcl) used by the decks, the mult check, the crossings script, the fine-scan script of `make sim` and the layout plot |
+| tools/   | frame decoder, comparator decision checks (channel runs and cmp_channel) and noise breakdown (Tcl) used by the decks, the mult check, the crossings script, the fine-scan script of `make sim` and the layout plot |
 | tests/   | tests of the tools (known-answer inputs written into build/tests at run time, fixed inputs in tests/cases/) and the planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/     | design notes, design review table |
