@@ -129,5 +129,7 @@ fscv_dac, and "8 passed, 0 failed". The CPU time is over the 180 minutes at
 which a machine of 2 cores would finish within 120 minutes; the channel runs
 cost about 0.7 s of CPU a clock cycle (design notes, note 19). The commits
 after eac5a97 change the ripple bench (its vdd3 runs, rerun with `signoff sim`
-at the three corners), signoff/pending, tools/crossings.sh, tools/sim_scan.sh and
-the documents. CI was not rerun after them.
+at the three corners), the cmp_channel bench's decision counts (moved into
+tools/cmp_levels.tcl with its tests, the same figures at the three corners),
+signoff/pending, tools/crossings.sh, tools/sim_scan.sh and the documents. CI
+was not rerun after them.
