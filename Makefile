@@ -5,7 +5,7 @@ CONFIG  := signoff/fscv.toml
 VVP     := build/rtl/fscv_ctrl.vvp
 CORNER  ?= typical
 
-.PHONY: all rtl sim test signoff layout layout-png clean
+.PHONY: all rtl sim test signoff layout extract layout-png clean
 
 all: rtl
 
@@ -37,6 +37,16 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fscv_dac.tcl </dev/null >build/gds/fscv_dac.log 2>&1 \
 	  || { tail -20 build/gds/fscv_dac.log; exit 1; }
 	@test -s $(DAC_GDS) || { tail -20 build/gds/fscv_dac.log; exit 1; }
+
+# DAC extraction for the channel runs: Magic's flat netlist through signoff,
+# then its parallel fingers merged
+DAC_FLAT   := build/extracted/fscv_dac.spice
+DAC_MERGED := build/extracted/fscv_dac_merged.spice
+
+extract:
+	@test -s $(DAC_GDS) || $(MAKE) layout
+	signoff extract signoff/fscv_dac.toml fscv_dac
+	tclsh tools/merge_fingers.tcl $(DAC_FLAT) $(DAC_MERGED)
 
 # picture of the DAC layout for the documents
 layout-png: layout

@@ -10,7 +10,9 @@ xafe vdd vdd3 vss we re ce vset vcm iref clk hold ref_src_on ref_snk_on
 + coarse phi_s1 sb4 sb3 sb2 sb1 sb0 phi_s2 kb4 kb3 kb2 kb1 kb0 cmp fscv_afe
 
 .model fscv_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0 fall_delay=0
-.model fscv_out dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
+* An output that the logic has not yet set is low in the operating point, so
+* no buffer starts at mid-rail.
+.model fscv_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=0.5n t_fall=0.5n
 .model fscv_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fscv_ctrl.vvp"]
 
 ain [clk rst_n coarse win_ox win_red cmp cox4 cox3 cox2 cox1 cox0 crd4 crd3 crd2 crd1 crd0]

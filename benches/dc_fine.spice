@@ -27,7 +27,9 @@ fscv whole channel, fine range, DC input at DAC code zero
 * A step of 50 ns into the clock's rising edge let the regenerated latch flip
 * in the next step (cmp_flips); 20 ns steps keep it in its state. KLU leaves
 * the time steps as they are and cuts the time per step by about a seventh.
-.options klu
+* With the DAC's extraction KLU found a singular matrix at a device's body
+* node; 1e15 Ohm on every node cures it and leaks 1 fA at X.
+.options klu rshunt=1e15
 .tran 50n {tend} 0 20n
 
 * fine range, window on at code_ox, no triangle; a background of code x 80 nA

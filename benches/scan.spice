@@ -27,7 +27,9 @@ fscv whole channel, scan with background subtraction and a dopamine step
 * A step of 50 ns into the clock's rising edge let the regenerated latch flip
 * in the next step (cmp_flips); 20 ns steps keep it in its state. KLU leaves
 * the time steps as they are and cuts the time per step by about a seventh.
-.options klu
+* With the DAC's extraction KLU found a singular matrix at a device's body
+* node; 1e15 Ohm on every node cures it and leaks 1 fA at X.
+.options klu rshunt=1e15
 .tran 50n {tend} 0 20n
 
 * triangle on its rising (or falling) ramp, 0.2 V at the start

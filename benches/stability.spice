@@ -30,7 +30,8 @@ vset_noise  sp_noise  0  dc {7*vdd/9+shift_mid} ac 1
 .subckt loops vdd vdd3 vcm_in vcm vth setpoint x out re amp load
 xint      vdd 0 x vcm_in vth out 0 ib_int fscv_int
 i_int     0         ib_int    1u
-c_cmp     out       0         20f
+* the comparator itself on out, clock held high (reset), about 160 fF
+xcmp      vdd 0 out vth vdd cmp_q fscv_cmp
 
 * DAC at code 13 and the nominal Isub drawn from X, both noiseless
 c_dac     x         0         1p

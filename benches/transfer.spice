@@ -22,7 +22,9 @@ fscv whole channel, transfer at 0.9 of full scale in either range
 * A step of 50 ns into the clock's rising edge let the regenerated latch flip
 * in the next step (cmp_flips); 20 ns steps keep it in its state. KLU leaves
 * the time steps as they are and cuts the time per step by about a seventh.
-.options klu
+* With the DAC's extraction KLU found a singular matrix at a device's body
+* node; 1e15 Ohm on every node cures it and leaks 1 fA at X.
+.options klu rshunt=1e15
 .tran 50n {tend} 0 20n
 
 * window on at code zero, no triangle

@@ -18,7 +18,7 @@ xbias vdd vdd3 vss iref vcm vth dump we ref_src_on ref_snk_on coarse
 +     ib_int ib_ca ib_dac_src ib_dac_snk fscv_bias
 
 * wire loads          net          route
-cw_we     we     vss  60f        $ 300 um, integrator, DAC, bias and pad
+cw_we     we     vss  25f        $ 125 um, integrator, bias and pad; the DAC's 35 fF is in its extraction
 cw_out    out    vss  10f        $  50 um, integrator to comparator
 cw_vcm    vcm    vss  30f        $ 150 um, bias to integrator and pad
 cw_vth    vth    vss  30f        $ 150 um, bias to integrator and comparator

@@ -3,39 +3,65 @@
 * ==============================================================================
 * Every current is ratioed from iref in unit devices of one geometry, so the
 * de-integration ratio (80 nA or 350 nA against 1 uA) is set by unit counts
-* and cascodes and not by device sizes. The units are 64 um2 because the DAC
-* references copy this bank's flicker noise straight into X.
+* and cascodes and not by device sizes. Each mirror device on the iref gate
+* line and on the vdd3 bank's gate has a res_high_po of 20 MOhm over its unit
+* count in its source (0.2 V), which brings its drain current noise near
+* 4kT/R. The DAC references need this, because they copy the bank's noise
+* into X at a gain of about one.
 .subckt fscv_bias vdd vdd3 vss iref vcm vth dump x ref_src_on ref_snk_on coarse
 + ib_int ib_ca ib_dac_src ib_dac_snk
 
-* reference input, 100 units of 10 nA, cascoded (iref pin sits at VGS)
+* reference input, 100 units of 10 nA, cascoded (iref pin at VGS + 0.2 V)
 xm_ref_c       iref ncas nref_d vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_ref         nref_d iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_ref         nref_d iref nref_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The source resistors are segments of one width. Each length is the wanted
+* resistance less 0.97 um of body for the head, else the 8-unit branches
+* would run 0.4 % high.
+xr_ref         nref_s vss vss sky130_fd_pr__res_high_po w=0.35 l=799.03 m=4 mult=4 $ 200 kOhm, four segments for matching
 
 * NMOS cascode gate, 100 nA into a long diode
-xm_ncas_d      ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_ncas_d      ncas ncas ncas_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xr_ncas_d      ncas_s vss vss sky130_fd_pr__res_high_po w=0.35 l=1999.03    $ 2 MOhm, lifts ncas with the bank
 
 * PMOS bank on vdd, 1 uA diode of 10 units
-xm_n_pd_c      pd_c ncas pd_n vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_n_pd        pd_n iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* No cascode on this feed: at slow_cold the PMOS diode leaves it 48 mV, and a
+* 25 mV dip of vdd put it in triode, which rectified vdd ripple into the bank.
+xm_n_pd        pd_c iref pd_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.24 V across it at slow_cold
+xr_n_pd        pd_s vss vss sky130_fd_pr__res_high_po w=0.35 l=799.03 m=4 mult=4 $ 200 kOhm, 100 units
 xm_p_diode     pd_c pd_c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_p_ncas      ncas pd_c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_p_int       ib_int pd_c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_p_dsnk      ib_dac_snk pd_c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 1 uA sinks for the vdd3 blocks: the thin cascode matches the bank's Vds, the
 * thick one above it takes the pin voltage
-xm_n_ca        n_ca iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_c_ca        ib_ca vdd n_ca_c vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_n_ca        n_ca iref n_ca_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_n_ca        n_ca_s vss vss sky130_fd_pr__res_high_po w=0.35 l=799.03 m=4 mult=4 $ 200 kOhm, 100 units
+xm_c_ca        ib_ca vdd n_ca_c vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, keeps the thin cascode 0.18 V in at slow_cold
 xm_cc_ca       n_ca_c ncas n_ca vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=100 mult=100 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_n_dsrc      n_dsrc iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_c_dsrc      ib_dac_src vdd n_dsrc_c vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_n_dsrc      n_dsrc iref n_dsrc_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_n_dsrc      n_dsrc_s vss vss sky130_fd_pr__res_high_po w=0.35 l=799.03 m=4 mult=4 $ 200 kOhm, 100 units
+xm_c_dsrc      ib_dac_src vdd n_dsrc_c vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xm_c_ca
 xm_cc_dsrc     n_dsrc_c ncas n_dsrc vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=100 mult=100 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* DAC sink reference, a degenerated PMOS pair of its own on vdd3. The vdd
+* PMOS bank has no headroom for source resistors at slow_cold.
+xm_n_dsnk      n_dsnk iref n_dsnk_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, 100 units
+xr_n_dsnk      n_dsnk_s vss vss sky130_fd_pr__res_high_po w=0.35 l=799.03 m=4 mult=4 $ 200 kOhm, 100 units
+xm_cc_dsnk     n_dsnk_c ncas n_dsnk vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=100 mult=100 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm_cc_dsrc
+xm_c_dsnk      pdsnk_g vdd n_dsnk_c vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xm_c_ca
+xm_p_dsnk_d1   pdsnk_d_m pdsnk_g pdsnk_d_s vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two in series, L=32 halves the
+xm_p_dsnk_d2   pdsnk_g pdsnk_g pdsnk_d_m vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ error of the 0.8 V Vds step
+xr_p_dsnk_d    vdd3 pdsnk_d_s vss sky130_fd_pr__res_high_po w=0.35 l=999.03 m=2 mult=2 $ 500 kOhm, 0.5 V, gm R near 14
+xm_p_dsnk1     pdsnk_m pdsnk_g pdsnk_s vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the diode
+xm_p_dsnk2     ib_dac_snk pdsnk_g pdsnk_m vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ to the DAC's sink diode at 0.75 V
+xr_p_dsnk      vdd3 pdsnk_s vss sky130_fd_pr__res_high_po w=0.35 l=999.03 m=2 mult=2 $ 500 kOhm, equal to the diode's
+
 * de-integration sink, 8 units (80 nA) and 27 more for coarse (350 nA)
-xm_n_snk_f     snk_f_d iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_n_snk_f     snk_f_d iref snk_f_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_n_snk_f     snk_f_s vss vss sky130_fd_pr__res_high_po w=0.35 l=2499.03   $ 2.5 MOhm, 8 units
 xm_c_snk_f     snk_f ncas snk_f_d vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_n_snk_c     snk_c_d iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=27 mult=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_n_snk_c     snk_c_d iref snk_c_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=27 mult=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_n_snk_c     snk_c_s vss vss sky130_fd_pr__res_high_po w=0.35 l=739.77    $ 741 kOhm, 27 units
 xm_c_snk_c     snk_c ncas snk_c_d vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=27 mult=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sink steering, X or dump; small switches, because their channel charge
@@ -45,29 +71,37 @@ xm_s_snk_fd    dump snk_off snk_f vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.1
 xm_s_snk_cx    x snkc_on snk_c vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_s_snk_cd    dump snkc_off snk_c vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* vdd3 PMOS bank, 35 units (350 nA) from the NMOS bank, cascoded
-xm_n_src       src_n_d iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=35 mult=35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vdd3 PMOS bank, 35 units (350 nA) from the NMOS bank, cascoded. Its source
+* resistors (0.2 V) keep the fine source ratio within 0.5 % over 30 mismatch
+* samples.
+xm_n_src       src_n_d iref src_n_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=35 mult=35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_n_src       src_n_s vss vss sky130_fd_pr__res_high_po w=0.35 l=570.46    $ 571 kOhm, 35 units
 xm_nc_src      src_hv ncas src_n_d vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=35 mult=35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * thick-oxide cascode keeps the thin one below 1.8 V
-xm_hv_src      ph_g vdd src_hv vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_hv_src      ph_g vdd src_hv vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 for the thin cascode's room at slow_cold
 xm_ph_diode_c  ph_g pcas ph_d vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 m=35 mult=35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_ph_diode_1  ph_d_s ph_g vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=35 mult=35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_ph_diode_1  ph_d_s ph_g ph_s vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=35 mult=35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_ph_diode_2  ph_d ph_g ph_d_s vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=35 mult=35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr_ph_diode    vdd3 ph_s vss sky130_fd_pr__res_high_po w=0.35 l=570.46     $ 571 kOhm, 35 units
 
 * PMOS cascode gate, 80 nA into a long diode
-xm_n_pcas      pcas_n iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_n_pcas      pcas_n iref pcas_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_n_pcas      pcas_s vss vss sky130_fd_pr__res_high_po w=0.35 l=2499.03    $ 2.5 MOhm, 8 units
 xm_c_pcas      pcas vdd pcas_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_pcas_d      pcas pcas vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_pcas_d      pcas pcas pcas_p vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xr_pcas_d      vdd3 pcas_p vss sky130_fd_pr__res_high_po w=0.35 l=2499.03     $ 2.5 MOhm, lowers pcas with the bank
 
 * de-integration source, 8 units and 27 more for coarse. The vdd3 bank's mirror
 * units are two W=8 L=16 in series (256 um2, the W/L of the NMOS unit), because
-* the thick-oxide PMOS matches worse: 4 um2 units spread the fine source ratio
-* by 8 % over 30 mismatch samples and 64 um2 units by 2.2 %.
-xm_p_src_f_1   src_f_d_s ph_g vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the thick-oxide PMOS matches worse: without degeneration 4 um2 units spread
+* the fine source ratio by 8 % over 30 mismatch samples and 64 um2 units by 2.2 %.
+xm_p_src_f_1   src_f_d_s ph_g src_f_s vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_p_src_f_2   src_f_d ph_g src_f_d_s vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr_p_src_f     vdd3 src_f_s vss sky130_fd_pr__res_high_po w=0.35 l=2499.03    $ 2.5 MOhm, 8 units
 xm_pc_src_f    src_f pcas src_f_d vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_p_src_c_1   src_c_d_s ph_g vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=27 mult=27 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_p_src_c_1   src_c_d_s ph_g src_c_s vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=27 mult=27 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_p_src_c_2   src_c_d ph_g src_c_d_s vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 m=27 mult=27 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr_p_src_c     vdd3 src_c_s vss sky130_fd_pr__res_high_po w=0.35 l=739.77     $ 741 kOhm, 27 units
 xm_pc_src_c    src_c pcas src_c_d vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 m=27 mult=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * source steering, X or dump; the common node sits just above X, so 1.8 V
@@ -78,11 +112,13 @@ xm_s_src_cx    x srcc_xg src_c vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=
 xm_s_src_cd    dump srcc_dg src_c vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * dump buffer, diamond follower from VCM, no loop; the wide pull-up offsets
-* its body effect, so dump sits within about 10 mV of VCM
-xm_dmp_i1      gn ph_g vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=50 mult=50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* its body effect, so dump sits within 70 mV of VCM at every corner
+xm_dmp_i1      gn ph_g gn_s vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=50 mult=50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr_dmp_i1      vdd3 gn_s vss sky130_fd_pr__res_high_po w=0.35 l=799.03 m=2 mult=2 $ 400 kOhm, holds the L=4 devices near 0.6 uA
 xm_dmp_in_p    vss vcm gn gn sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm_dmp_in_n    vdd3 vcm gp vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm_dmp_i2      gp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=50 mult=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_dmp_i2      gp iref gp_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=50 mult=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_dmp_i2      gp_s vss vss sky130_fd_pr__res_high_po w=0.35 l=799.03 m=2 mult=2 $ 400 kOhm, 50 units
 xm_dmp_up      vdd3 gn dump vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 m=2 mult=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm_dmp_dn      vss gp dump dump sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -733,7 +733,9 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     after each 92 mV step of the opposite sign, 290 ns after the step: the
     preamplifier (about 1 MOhm and 80 fF at each output) has not yet recovered
     from its saturated state. In the channel out moves by one packet a cycle
-    (1.56 mV fine, 6.84 mV coarse), so this case does not arise there. The Vth
+    (1.56 mV fine, 6.84 mV coarse), so this case was taken not to arise
+    there; note 23 shows that a slow recovery does matter in the channel,
+    where out settles only near the falling edge. The Vth
     spread of about 0.5 mV probably follows the input steps of up to 300 mV,
     which the pair's gate capacitance couples into the 30 pF of the Vth
     filter, rather than the decisions. This was not isolated by a separate
@@ -1015,6 +1017,460 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     cycles after the release (typical, ngspice on the `signoff sim` deck).
     The sign is now a factor of the whole current. No other deck negates a
     ternary branch.
+
+22. Degenerated bias bank (attempt 3 on noise_fine). Each NMOS on the iref
+    gate line now has a res_high_po in its source with 0.2 V across it
+    (200 kOhm for 100 units, 20 MOhm over the unit count in general). Its
+    drain current noise therefore falls towards 4kT/R, and the ratios still
+    follow unit counts. The vdd3 PMOS bank has the same 0.2 V, and the two
+    cascode diodes (ncas and pcas) have a resistor of the same drop, so every
+    mirror keeps its drain-source voltage. Every resistor has w=0.35 um. Each
+    length is the wanted resistance less 0.97 um of body, which takes out the
+    head resistance. Without that correction the 8-unit branches would run
+    0.4 % high. The 1 uA branches use four parallel segments of l=799.03 um,
+    for matching.
+
+    The vdd PMOS bank has no headroom for source resistors at slow_cold. Its
+    gate sits 0.46 V above ground there, and the degenerated NMOS feed with
+    its cascode already needs about 0.4 V. The DAC's sink reference
+    (ib_dac_snk) therefore no longer comes from that bank. It comes from a
+    PMOS pair of its own on vdd3. That pair is two W=8 L=16 in
+    series, ten wide, with 500 kOhm (0.5 V) in each source, and a degenerated
+    100-unit NMOS copy of iref feeds its diode. The diode and the output
+    differ by 0.8 V of drain voltage. With a single L=16 device this put the
+    output 0.26 % high at typical and 0.5 % high at fast_hot. The two devices
+    in series halve that. The thick cascodes of the 1 uA sinks grew from
+    W=2 to W=10, and that of the 350 nA leg to W=4, because the lifted thin
+    cascodes had only 0.12 to 0.14 V left at slow_cold. They now have 0.17
+    to 0.19 V.
+
+    The figures in the table below come from `signoff sim signoff/fscv.toml
+    noise --corner CORNER` on the schematic. They are .noise estimates of a
+    clocked circuit, taken at the operating point. The figure is the sink
+    array's, which is the worse of the two copies.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - corner
+         - before
+         - degenerated bank
+       * - typical
+         - 176.9 pA
+         - 118.5 pA (source array 111.5 pA)
+       * - slow_cold
+         - 145.4 pA
+         - 109.7 pA (source array 103.9 pA)
+       * - fast_hot
+         - 158.4 pA
+         - 128.4 pA (source array 122.9 pA)
+
+    The typical deck was also run with ngspice directly, with per-device
+    sums over 1 Hz to 5 kHz. They show that the bias block's part of the
+    sink array's input noise fell from 135.8 pA to 34.3 pA, and that of the
+    source array from 95.6 pA to 29.7 pA. Most of what remains is the
+    thermal noise of the source resistors of xm_ref and of the feed. The
+    integrator's own 98.2 pA, mostly the flicker noise of its recycling
+    mirrors, is now the larger part. The bias block alone therefore cannot
+    bring the figure to the 100 pA stretch goal. The block shares printed by
+    tools/noise_share.tcl (bias 2.9 % at 1 kHz at typical) left out the
+    poly resistors, whose vectors are named onoise_r.*. The tool now counts
+    them (with a test), and gives the bias block 15.1 % of the source
+    array's output noise at 1 kHz at typical (`signoff sim` of noise with the
+    merged extraction of note 24, 118.5 pA).
+
+    The source resistors also lower the mismatch spread. The 30 samples of
+    `signoff sim signoff/fscv.toml bias --corner typical` (schematic) give
+    -0.18 % to +0.16 % for the fine sink (it was -0.93 % to +0.71 %). They
+    give -0.42 % to +0.46 % for the fine source (it was -1.09 % to +0.87 %).
+    A first version degenerated the NMOS bank only. Its added devices redraw
+    every sample, and the fine source, which was still set by the vdd3
+    PMOS bank, then reached +1.64 % in one sample, over the 1.5 % row.
+    Degenerating that bank as well cured this. At zero mismatch the fine
+    ratios are -60 ppm (sink) and +21 ppm (source) at typical. Before, they
+    were +295 and +400 ppm. Every operating point of the bias bench, at the
+    corners and in the samples, is found by true gmin stepping, as before.
+
+    The dump buffer's pull-up bias (xm_dmp_i1, fifty W=1 L=4 devices on the
+    vdd3 bank's gate) carried 2.0 uA, not the 0.5 uA of fifty units. Its
+    source resistor holds it at 0.64 uA now. Dump sits -0.8, +56.7 and
+    -65.5 mV from VCM at typical, slow_cold and fast_hot. Before, it sat
+    +28.8, +87.2 and -37.1 mV away. With 2.5 uA drawn, dump falls 104 mV
+    below VCM at typical and 157 mV below at fast_hot, against 51 and 107 mV
+    before. The bias bench's own supply current is 7.06 uA at typical (it was
+    7.64 uA). This includes the new 1 uA diode leg and leaves out the
+    currents delivered to ib_int and ib_dac_snk. The channel's supply current
+    should therefore fall by about 0.6 uA. The scan bench that measures it
+    was not run.
+
+    The dac, stability and int_op benches drive their blocks from ideal
+    references and do not contain fscv_bias, so the change cannot move them.
+    They were run after the change (schematic). The dac bench gives 0.039
+    and 0.024 LSB DNL (source and sink, worst of 30 samples at typical),
+    with every sample at its operating point, and 0.023 to 0.050 % accuracy
+    at typical, slow_cold and fast_hot. The stability bench gives phase
+    margins of 66.5 deg (integrator) and 66.7 deg (counter amplifier), and
+    the int_op bench gives 115.3 mV of headroom, both at typical and equal to
+    the runs before the change.
+    The whole-channel benches (dc_fine, transfer, scan, ripple) were not run.
+
+23. Comparator decisions on a moving input at slow_cold (an attempt,
+    withdrawn, see the end of this note and note 25). In the CI run of
+    eac5a97 six whole-channel runs at slow_cold counted 1 to 33 evaluations
+    whose cmp disagreed with out - Vth by more than 5 mV (tools/decisions.tcl),
+    while every run at typical and fast_hot counted 0. The wrong decision
+    repeated the one of the cycle before when out - Vth had crossed to the
+    other sign by 5 to 6.5 mV.
+
+    In the channel out moves in every clock-high half, when the reference
+    packets flow, and settles only near the falling edge. In the coarse
+    transfer at +0.9 of full scale out - Vth crosses zero about 65 ns before
+    the falling edge. The preamplifier of note 15 (1 MOhm loads, 50 fF MOS caps
+    and the loads' own capacitance) has an output time constant of 70 ns at
+    typical and 81 ns at slow_cold (.ac with the clock held high, ngspice on
+    the deck that `signoff sim` writes, schematic). At the falling edge its
+    outputs still hold the state of a much earlier input, so the latch
+    decides on that. The inner nodes show it: in the played-back case below
+    an input of -4.92 mV met op - on of +11.9 mV at the falling edge, falling
+    from +69 mV 100 ns before. A first-order lag applied to the recorded
+    input gives 47 wrong evaluations at 100 ns and none at 20 ns, with 3.6 mV
+    of the 4.5 mV left (scratch script on the saved waveforms). The latch,
+    its reset, the hysteresis switches and the SR latch only follow a
+    preamplifier output that already has the wrong sign.
+
+    The cmp_channel bench now plays back out - Vth of those two runs after its
+    held levels, 75 cycles at +0.9 and 73 cycles at -0.9 of full scale (cycles
+    186 to 260 and 186 to 258 after the release), in series with its source
+    behind the same 5 kOhm and 300 fF. tools/cmp_track_case.tcl (with
+    tests/test_cmp_track_case.tcl, 15 checks) wrote them from the decisions
+    tables of the CI run into tests/cases/cmp_track_pos.spice and
+    tests/cases/cmp_track_neg.spice. Their wrong decisions at 4.5 mV and
+    above count into wrong_5mv, so row cmp_channel_decisions covers them. The
+    bench now runs 792 evaluations instead of 641. Its runs with the
+    comparator of note 15 are listed below, each `signoff sim
+    signoff/fscv.toml cmp_channel --corner CORNER` on the schematic.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - corner
+         - wrong_5mv
+       * - typical
+         - 25
+       * - slow_cold
+         - 44
+       * - fast_hot
+         - 5
+
+    At typical and fast_hot every one of them falls in the playback (scratch
+    count on the bench's table), and the unchanged levels counted 0 at
+    slow_cold in note 15. The playback comes from slow_cold runs, and the
+    comparator of note 15 fails it at typical as well, although the channel
+    runs at typical count 0.
+
+    The preamplifier is faster now. Its loads are 330 kOhm, its tail
+    resistor 100 kOhm, its pair 20/2 um (the same area, in deeper weak
+    inversion at the higher current) and its MOS caps 25 fF, with a 1.5 kOhm
+    hysteresis resistor. The attempts are listed below, each `signoff sim`
+    of cmp (with --samples 0) and of cmp_channel at the corner given, on the
+    schematic. The gain is op - on over the input at the -5 mV level, read
+    from a copy of the cmp_channel deck run with ngspice directly.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - attempt
+         - corner
+         - wrong_5mv
+         - kick_inp_mv
+         - hyst_mv
+         - offset_mv
+         - idd_ua
+         - gain
+       * - loads 300 kOhm, tail 100 kOhm, no MOS caps, pair 10/4 um, hysteresis 0.94 kOhm
+         - slow_cold
+         - 0
+         - 2.08
+         - 0.25
+         - -1.35
+         - 1.83
+         - not read
+       * - as above
+         - typical
+         - 0
+         - 3.09
+         - 0.30
+         - -1.58
+         - 2.84
+         - not read
+       * - as above
+         - fast_hot
+         - 0
+         - 4.34
+         - 0.30
+         - -2.03
+         - 4.27
+         - not read
+       * - as above, 25 fF MOS caps
+         - fast_hot
+         - 0
+         - 1.44
+         - 0.35
+         - -0.25
+         - 4.27
+         - not read
+       * - as above
+         - slow_cold
+         - 0
+         - 0.82
+         - 0.25
+         - -0.25
+         - 1.83
+         - 5.7
+       * - as above
+         - typical
+         - 0
+         - 1.12
+         - not run
+         - not run
+         - not run
+         - 7.4
+       * - as above, pair 20/2 um
+         - typical
+         - not run
+         - 1.96 (ngspice directly)
+         - 0.25
+         - -0.25
+         - 3.22
+         - 9.3
+       * - as above, loads 330 kOhm, hysteresis 1.5 kOhm (as built)
+         - typical
+         - 0
+         - 1.94
+         - 0.40
+         - -0.23
+         - 3.22
+         - 10.3
+
+    Without the MOS caps the latch's channel charge stepped op and on by up
+    to 0.5 V at each clock edge, and the pair's gate-drain overlap passed
+    about 4 mV of the falling-edge step to inp. The cmp bench, whose inp
+    carries only 50 fF, read that as an offset of -1.35 to -2.03 mV (-0.85 mV
+    at fast_hot with 300 fF on inp, ngspice directly). The 25 fF caps remove
+    it at a small cost in speed. At 1.5 uA a side the 10/4 um pair ran in
+    moderate inversion and gave a gain of only 7.4, which would have raised
+    the latch's share of the offset. The 20/2 um pair keeps the area and
+    brings the gain back.
+
+    The comparator as built gives the figures below, from `signoff sim
+    signoff/fscv.toml cmp --corner CORNER --samples 0` and `signoff sim
+    signoff/fscv.toml cmp_channel --corner CORNER`, on the schematic. The
+    time constant, gain and input capacitance come from .ac runs with the
+    clock held high (ngspice on the `signoff sim` decks, the input capacitance
+    at 316 kHz). Note 15's comparator gave 70 ns, a gain of 10.0 and 142 fF
+    at typical in the same run.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - figure
+         - typical
+         - slow_cold
+         - fast_hot
+       * - hyst_mv
+         - 0.40
+         - 0.35
+         - 0.40
+       * - offset_mv (no mismatch)
+         - -0.23
+         - -0.20
+         - -0.23
+       * - decision_ns
+         - 0.9
+         - 1.4
+         - 0.6
+       * - idd_ua
+         - 3.22
+         - 2.12
+         - 4.78
+       * - wrong_5mv
+         - 0
+         - 0
+         - 0
+       * - wrong_2mv
+         - 1
+         - 1
+         - 1
+       * - kick_inp_mv
+         - 1.94
+         - 1.41
+         - 2.98
+       * - vth_drift_mv
+         - 0.55
+         - 0.49
+         - 0.56
+       * - output time constant (ns)
+         - 13.7
+         - 15.8
+         - 11.6
+       * - preamplifier gain (.ac)
+         - 10.6
+         - 8.3
+         - 12.3
+       * - input capacitance (fF)
+         - 161
+         - 156
+         - 165
+
+    The one wrong decision at 2 mV is in the playback at -0.16 mV, inside the
+    hysteresis. The levels now count none at 2 mV, where note 15's comparator
+    missed the first evaluation after each 92 mV step.
+
+    Under mismatch (`signoff sim signoff/fscv.toml cmp --corner typical`, 30
+    samples, schematic) the offset spreads with sigma 1.11 mV from -2.23 to
+    +2.85 mV, so row cmp_offset is met. The hysteresis stays between 0.35
+    and 0.40 mV in every sample.
+
+    The comparator draws 2.1 uA more than before at typical. In the CI run the
+    scan drew 79 uA against the specification's 90 uA, so about 81 uA is
+    expected. The whole-channel benches were not rerun with this comparator.
+
+    The stability deck loads out with a fixed 20 fF for the comparator's input.
+    The .ac runs above give about 160 fF for this comparator and 142 fF for
+    the one of note 15, so the deck's load is low for both.
+
+    The planted fault tests/faults/cmp_narrow_pre.patch now draws the inn-side
+    preamplifier device 16 um wide instead of 20 um. Applied to a copy, it
+    moved the offset to -9.9 mV (cmp, typical, --samples 0). The cmp_channel
+    run at typical counted wrong_5mv 129, that is 64 at the -5 mV level and
+    65 in the playback, so row cmp_channel_decisions is unmet.
+
+    This comparator was withdrawn before it landed, with the playback case,
+    its generator and its tests, because the ripple run on vdd at slow_cold
+    shifted by 3 LSB with it against 1 LSB with the comparator of note 15
+    (note 25). The playback is a gate that belongs to a comparator that
+    passes it, so it goes back in with the next one. The offset row, the
+    decision rows at slow_cold and the comparator's slow preamplifier stay
+    in signoff/pending.
+
+24. The DAC's extraction in the channel runs. signoff/fscv.toml names the
+    DAC's layout, so every row of fscv simulates the drawn DAC. Magic's flat
+    extraction (`signoff extract`) holds each of its 1694 fingers and 950
+    wiring capacitors (27.8 pF, most of it on the units' gate lines and the
+    rails), and the dac bench took 280 s a corner on it against 15 s on the
+    schematic (CI eac5a97, signoff/fscv_dac.toml). tools/merge_fingers.tcl
+    makes one device of the fingers that share model, W, L, gate, bulk and
+    both diffusion nets, with m and mult equal to their count and the mean of
+    their diffusion areas and perimeters, and sums the capacitors between the
+    same two nets. That gives 206 devices, whose finger counts equal the
+    schematic's for every size, and all of Magic's capacitance. `make extract`
+    writes it to build/extracted/fscv_dac_merged.spice, which fscv.toml names
+    as the DAC's extraction. The DAC holds 35 fF of the X wiring, so the
+    estimated load on we in fscv_afe fell from 60 to 25 fF. A first version
+    of the merge divided the summed perimeters as integers; its test (a
+    three-finger case with unequal perimeters) found it.
+
+    With the extraction, the channel's operating point under KLU failed at
+    typical. Gmin and source stepping failed, and then the event-driven loop
+    did not converge at the comparator's bridge. In another try the transient
+    stopped on a singular matrix at a device's body node in the bias block.
+    The runs below are a coarse transfer of 163 cycles or a 2 us start, at
+    typical unless named, ngspice on the `signoff sim` deck with the merged
+    extraction.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - setting
+         - result
+       * - KLU, as before
+         - operating point not found
+       * - KLU, the merged extraction without its capacitors
+         - runs
+       * - SPARSE
+         - runs, 12 % more time per step than the schematic under SPARSE, and SPARSE about 25 % more than KLU
+       * - KLU, pivrel = 1e-2
+         - operating point found at all three corners; the transient stops at 52 us (timestep too small)
+       * - KLU, capacitors under 0.1 fF dropped
+         - singular matrix at a body node
+       * - KLU, rshunt = 1e15 Ohm
+         - runs at all three corners, with the time steps of the schematic
+
+    The channel decks now use KLU with rshunt = 1e15 Ohm, which leaks 1 fA at
+    X (a hundred-thousandth of a fine LSB). An output of the logic that is
+    not yet set is low in the operating point (dac_bridge out_undef = 0), so
+    no buffer of the DAC starts at mid-rail. A fine transfer at +0.9 of full
+    scale at typical on these settings reads 233 against 231 in CI eac5a97;
+    the bias bank of note 22 and the extraction both changed since.
+
+    xtrtol = 3, with the 20 ns step ceiling, was tried on the same fine
+    transfer at the three corners (ngspice directly, merged extraction, the
+    comparator of note 15). It cut the time steps by 26 % (66 171 against
+    89 771 at typical), read the same codes at typical (233) and counted no
+    flip. It is not used, because it has not been shown on every channel run
+    and note 12 found wrong decisions at larger settings.
+
+25. Supply ripple at slow_cold. The ripple run on vdd (rail 1) at slow_cold
+    was rerun on the merged extraction of note 24 with each change of notes
+    22 and 23, ngspice directly on the `signoff sim` deck, schematic for
+    the other blocks. The shift is that of the mean fine code under the
+    50 mVpp square, frame 3 against frame 2.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - bias bank
+         - comparator
+         - shift (LSB)
+         - wrong evaluations
+       * - note 20 (CI eac5a97, DAC schematic)
+         - note 15
+         - 1
+         - 33
+       * - note 20
+         - note 23
+         - 3
+         - 5
+       * - note 22
+         - note 15
+         - 8
+         - 45
+       * - note 22
+         - note 23
+         - 13
+         - 14
+       * - note 22, cascode gate filtered (1 MOhm, 3.4 pF)
+         - note 23
+         - 13
+         - 14
+       * - note 22 without the vdd bank's feed cascode
+         - note 23
+         - 3
+         - 6
+       * - as above
+         - note 23, preamplifier twice as fast (165 kOhm, 6 uA)
+         - 4
+         - 4
+       * - as above (as built)
+         - note 15
+         - 1
+         - 30
+
+    In the bank of note 22 the NMOS feed of the vdd PMOS bank had its
+    cascode at 48 mV of Vds against 42 mV of Vdsat at slow_cold (the PMOS
+    diode's gate sits at 0.46 V), so a 25 mV dip of vdd put it in triode and
+    the bank rectified the ripple. The feed now has no cascode and 0.24 V
+    across it; its current sets only the integrator's bias and the NMOS
+    cascode gate. The rest of the shift follows the comparator. After a vdd
+    edge the integrator's output rings by up to 20 mV for some 40 ns, and a
+    comparator that follows it within 15 ns (note 23) rectifies that ringing
+    into the code, while the slow preamplifier of note 15 averages it, at
+    the cost of 30 wrong evaluations by the count of tools/decisions.tcl.
+    The comparator of note 15 is therefore kept. With it and the bank as
+    built the rail-1 runs read 1 LSB at slow_cold; the figures at the other
+    corners and on vdd3 are in README section 2. A comparator that is fast on
+    out and still averages the integrator's supply ringing, or an integrator
+    output with less ringing after a supply step, is the next attempt.
 
 3 Open problems
 ===============

@@ -20,6 +20,7 @@ step() {
 # build from source
 step rtl    make rtl
 step layout make layout
+step extract make extract
 
 # own measurement code
 step frames      tclsh tests/test_frames.tcl
@@ -27,6 +28,7 @@ step noise_share tclsh tests/test_noise_share.tcl
 step decisions   tclsh tests/test_decisions.tcl
 step mult        tclsh tests/test_mult.tcl
 step cmp_levels  tclsh tests/test_cmp_levels.tcl
+step merge_fingers tclsh tests/test_merge_fingers.tcl
 
 # sign-off, whole, on every configuration
 for config in signoff/*.toml; do

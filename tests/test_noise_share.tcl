@@ -62,6 +62,22 @@ set swapped {
 lassign [run_share [write_raw swapped $swapped]] status output
 check "exchanged shares"     {$status == 0 && abs([figure $output share_int_pct] - 64) < 1e-6 && abs([figure $output share_ca_pct] - 36) < 1e-6}
 
+# a kit resistor's body and head count (bias 1 and 2 against integrator 2,
+# powers 5 of 9 and 4 of 9), their _1overf and _thermal parts do not
+set resistor {
+    frequency 1000
+    inoise_spectrum 3e-12
+    onoise.m.xafe.xint.xm_a.msky130_fd_pr__nfet_01v8 2e-6
+    onoise_r.xafe.xbias.xr_ref.rbody 2e-6
+    onoise_r.xafe.xbias.xr_ref.rbody_1overf 1.5e-6
+    onoise_r.xafe.xbias.xr_ref.rbody_thermal 1.3e-6
+    onoise_r.xafe.xbias.xr_ref.rhead 1e-6
+    onoise_r.xafe.xbias.xr_ref.rhead_thermal 1e-6
+}
+lassign [run_share [write_raw resistor $resistor]] status output
+check "resistor share 5/9"   {$status == 0 && abs([figure $output share_bias_pct] - 500.0/9) < 0.01}
+check "resistor density"     {abs([figure $output bias_fa] - 3000*sqrt(5.0/9)) < 1}
+
 # bad inputs
 lassign [run_share [file join $work missing.raw]] status output
 check "missing file fails"   {$status != 0}

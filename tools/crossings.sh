@@ -31,6 +31,10 @@ crossings=(
 )
 benches=(cmp cmp_channel int_op bias dac ca_triangle stability)
 
+# the DAC as the sign-off simulates it, its extraction with fingers merged
+dac_netlist=$root/build/extracted/fscv_dac_merged.spice
+[ "$mode" = --report ] || [ -s "$dac_netlist" ] || { echo "crossings: no $dac_netlist, run make extract" >&2; exit 1; }
+
 # the kit's parameter files call the typical corner nom
 param_name() { [ "$1" = typical ] && echo nom || echo "$1"; }
 
@@ -66,9 +70,10 @@ write_deck() {
     echo ".temp $temp"
     echo ".param vdd=$vdd"
     echo ".param vdd3=$vdd3"
-    for cell in ca dac int cmp bias; do
+    for cell in ca int cmp bias; do
       echo ".include $root/cells/fscv_$cell.spice"
     done
+    echo ".include $dac_netlist"
     tail -n +2 "$root/benches/$bench.spice" | sed "s|\$ROOT|$root|g"
   } > "$dir/run.sp"
   printf '%s\n' "set num_threads=1" "set ng_nomodcheck" "set norefvalue" \

@@ -7,7 +7,9 @@
 # noise point with the per-device contributions (onoise.DEVICE). A device's
 # total is the vector without a further suffix. Prints share_BLOCK_pct for
 # each block of the channel and the input-referred density of each as
-# BLOCK_fa (fA/rtHz), from inoise_spectrum.
+# BLOCK_fa (fA/rtHz), from inoise_spectrum. A kit resistor's body and head
+# come as onoise_r.DEVICE.rbody and .rhead, each with _1overf and _thermal
+# parts that are not counted again.
 
 proc fail {message} {
     puts stderr "noise_share: $message"
@@ -51,8 +53,9 @@ proc shares {names values} {
     array set block {}
     foreach name $names value $values {
         if {$name eq "inoise_spectrum"} { set input $value }
-        if {![regexp {^onoise\.[a-z]+\.xafe\.x([a-z]+)\.(.*)$} $name -> which rest]} continue
+        if {![regexp {^onoise(?:\.[a-z]+|_r)\.xafe\.x([a-z]+)\.(.*)$} $name -> which rest]} continue
         if {[regexp {\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$} $rest]} continue
+        if {[regexp {_(1overf|thermal)$} $rest]} continue
         if {![info exists block($which)]} { set block($which) 0.0 }
         set block($which) [expr {$block($which) + $value*$value}]
         set total [expr {$total + $value*$value}]
