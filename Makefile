@@ -17,14 +17,14 @@ $(VVP): rtl/fscv_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # one fine-range scan: frame codes and the dopamine step read back
-sim: rtl
+sim: rtl extract
 	bash tools/sim_scan.sh $(CORNER)
 
 # what CI runs
 test: rtl
 	bash tests/run.sh
 
-signoff: rtl
+signoff: rtl extract
 	signoff run $(CONFIG)
 
 # DAC layout in Magic batch, GDS only (drawn again on every call)

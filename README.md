@@ -29,7 +29,7 @@ The blocks are listed in the table below.
 | block | file | function |
 |---|---|---|
 | fscv_ca   | cells/fscv_ca.spice   | complementary-input two-stage Miller counter amplifier on vdd3 |
-| fscv_dac  | cells/fscv_dac.spice  | 5-bit cascoded source (vdd3) and sink arrays, 80 nA step, steered to X or dump; drawn in layout/fscv_dac.tcl |
+| fscv_dac  | cells/fscv_dac.spice  | 5-bit cascoded source (vdd3) and sink arrays, 80 nA step, steered to X or dump; drawn in layout/fscv_dac.tcl, simulated extracted |
 | fscv_int  | cells/fscv_int.spice  | recycling folded-cascode integrator, Cint 20 pF, hold switches |
 | fscv_cmp  | cells/fscv_cmp.spice  | resistively loaded preamplifier with hysteresis in its loads, latch and SR latch |
 | fscv_bias | cells/fscv_bias.spice | unit-ratio bias bank, VCM and Vth divider, dump buffer, de-integration references |
@@ -82,9 +82,11 @@ signoff/fscv_dac.toml` passes it: Magic DRC clean, Netgen LVS matching
 cells/fscv_dac.spice (206 devices, 19 ports), 194 080 um2 (456 x 426 um) and
 27.8 pF of extracted wiring capacitance (CI eac5a97, SIGNOFF PASS). The
 planted fault tests/faults/dac_layout_msb_unit_on_bit3.patch is caught by its
-DNL row. The channel rows still simulate the DAC's schematic, because the flat
-extraction holds every finger and a channel run would cost several times its
-CPU time; this is listed in signoff/pending.
+DNL row. Every row of signoff/fscv.toml simulates the drawn DAC. `make
+extract` takes Magic's flat extraction from `signoff extract` (1694 fingers)
+and merges its parallel fingers with tools/merge_fingers.tcl into the 206
+devices of the schematic, with m and mult and every wiring capacitor
+(design notes, note 24).
 
 ![DAC layout](doc/fscv_dac_layout.png)
 
@@ -102,8 +104,9 @@ Verilog, Magic and Netgen, Tcl, sky130A under PDK_ROOT, and `signoff`, the
 sign-off command installed on the machine (on PATH, with `signoff help`). Only
 a run whose last line is SIGNOFF PASS is signed off. While rows stay on the
 pending list `signoff run` ends in SIGNOFF OPEN. `make layout` draws the DAC
-into build/gds/, and `make layout-png` redraws doc/fscv_dac_layout.png with
-the klayout module of $PYTHON_EXE.
+into build/gds/, `make extract` writes its extraction with merged fingers into
+build/extracted/ (the channel runs need it), and `make layout-png` redraws
+doc/fscv_dac_layout.png with the klayout module of $PYTHON_EXE.
 
 ## 5 Layout of the repository
 
@@ -113,7 +116,7 @@ the klayout module of $PYTHON_EXE.
 | rtl/     | conversion control |
 | layout/  | Magic Tcl script of the DAC |
 | benches/ | ngspice decks, one measured quantity each, and the electrode and channel fixtures |
-| tools/   | frame decoder, comparator decision checks (channel runs and cmp_channel) and noise breakdown (Tcl) used by the decks, the mult check, the crossings script, the fine-scan script of `make sim` and the layout plot |
+| tools/   | frame decoder, comparator decision checks (channel runs and cmp_channel) and noise breakdown (Tcl) used by the decks, the finger merge of the DAC's extraction, the mult check, the crossings script, the fine-scan script of `make sim` and the layout plot |
 | tests/   | tests of the tools (known-answer inputs written into build/tests at run time, fixed inputs in tests/cases/) and the planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/     | design notes, design review table |
