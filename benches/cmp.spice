@@ -19,10 +19,13 @@ cinn inn 0 30p
 rinp inp_s inp 5k
 cinp inp 0 50f
 
-* slow triangle of +-15 mV over 600 cycles each way, then a +-20 mV square
-vinp inp_s 0 pwl(0 {vth-15m} {600*tc} {vth+15m} {1200*tc} {vth-15m}
-+             {1200*tc+1n} {vth+20m} {1201*tc} {vth+20m} {1201*tc+1n} {vth-20m}
-+             {1202*tc} {vth-20m} {1202*tc+1n} {vth+20m} {1203*tc} {vth+20m} {1203*tc+1n} {vth-20m})
+* 160 cycles at vth - 6 mV for the Vth filter (36 us) to take the kick's
+* mean, a triangle of +-6 mV over 240 cycles each way (50 uV a cycle, as
+* before at +-15 mV over 600), then a +-20 mV square. The 30 mismatch
+* samples read -2.2 to +3.1 mV of offset, so both trip points lie inside.
+vinp inp_s 0 pwl(0 {vth-6m} {160*tc} {vth-6m} {400*tc} {vth+6m} {640*tc} {vth-6m}
++             {640*tc+1n} {vth+20m} {641*tc} {vth+20m} {641*tc+1n} {vth-20m}
++             {642*tc} {vth-20m} {642*tc+1n} {vth+20m} {643*tc} {vth+20m} {643*tc+1n} {vth-20m})
 
 xdut vdd vss inp inn clk q fscv_cmp
 cload q 0 10f
@@ -30,12 +33,13 @@ cload q 0 10f
 .control
 set num_threads=1
 let tc = 390.625e-9
-let t_turn = 600*tc
-let t_end = 1200*tc
-let t_sq = 1202*tc
-tran 5n 470.3125u
+let t_lead = 160*tc
+let t_turn = 400*tc
+let t_end = 640*tc
+let t_sq = 642*tc
+tran 5n 251.5625u
 let half = v(vdd)[0]/2
-meas tran v_up   find v(inp_s) when v(q)=$&half rise=1 from=20u
+meas tran v_up   find v(inp_s) when v(q)=$&half rise=1 from=$&t_lead
 meas tran v_down find v(inp_s) when v(q)=$&half fall=1 from=$&t_turn
 meas tran t_clk  when v(clk)=$&half fall=1 from=$&t_sq
 meas tran t_q    when v(q)=$&half cross=1 from=$&t_clk
