@@ -29,10 +29,10 @@ fscv whole channel, supply ripple on vdd or vdd3 during a fine conversion
 * in the next step (cmp_flips); 20 ns steps keep it in its state. KLU leaves
 * the time steps as they are and cuts the time per step by about a seventh.
 * With the DAC's extraction KLU found a singular matrix at a device's body
-* node; 1e15 Ohm on every node cures it and leaks 1 fA at X. XSPICE would
-* set trtol to 1; xtrtol = 3 under the 20 ns ceiling takes about a quarter
-* fewer steps with the same codes (design notes, notes 12, 19 and 24).
-.options klu rshunt=1e15 xtrtol=3
+* node; 1e15 Ohm on every node cures it and leaks 1 fA at X. xtrtol = 3
+* took a fifth to a third less time but moved codes by up to 2 LSB
+* (design notes, note 19), so XSPICE's trtol of 1 stays.
+.options klu rshunt=1e15
 .tran 50n {tend} 0 20n
 
 * fine range, no triangle, code 13 on the array of the rail under test
@@ -61,8 +61,8 @@ vp_ida p_ida 0 {ida}
 
 .control
 set num_threads=1
-* With xtrtol = 7, or 3 under a 50 ns ceiling, the comparator's latch
-* flipped inside one time step and fine frames read their sign wrong.
+* XSPICE sets trtol to 1, and it stays there: with xtrtol = 7 the comparator's
+* latch flipped inside one time step and fine frames read their sign wrong.
 save vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida we vcm vrail1#branch vrail2#branch clk xchan.cmp xchan.xafe.out xchan.xafe.vth
 run
 
