@@ -368,8 +368,9 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     error line, a non-zero exit, a missing exit file, a nan and a garbled
     value were each planted in a copy of the logs, and each gave exit 1.
 
-    The crossings are listed below. Every run is on the schematic and
-    without mismatch, so the DNL figures are systematic only.
+    The crossings are listed below. Every run is on the schematic (in the
+    fifth, the DAC on its merged extraction) and without mismatch, so the
+    DNL figures are systematic only.
 
     .. list-table::
        :header-rows: 1
@@ -417,17 +418,20 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
          - 27 C
          - low
 
-    The script was run twice. The first run, on the cells before the changes
-    of notes 13, 15 and 20, missed integrator_phase_margin at ss_rc_low
-    (56.8 degrees) and put the de-integration source ratio 2.37 % high at
-    ff_cold_low and 1.65 % at ff_rc_high. The second run, on the cells of
-    this submission (`JOBS=1 bash tools/crossings.sh`, now with cmp_channel,
-    42 runs), ended without an ngspice error and exited with 0. Its figures
-    of the sign-off rows are given below (misses in bold). The script prints
-    every figure, and build/crossings/figures.txt holds them all. A third
-    run (`JOBS=4 bash tools/crossings.sh`), after the decision counts of
-    cmp_channel moved into tools/cmp_levels.tcl (note 15), printed the same
-    figures and exited with 0.
+    The script has been run five times. The first run, on the cells before
+    the changes of notes 13, 15 and 20, missed integrator_phase_margin at
+    ss_rc_low (56.8 degrees) and put the de-integration source ratio 2.37 %
+    high at ff_cold_low and 1.65 % at ff_rc_high. The second and third runs
+    (`JOBS=1` and `JOBS=4 bash tools/crossings.sh`, now with cmp_channel, 42
+    runs) were on the bias bank of note 20 and the DAC's schematic, and the
+    fourth on the comparator of note 23, which was withdrawn. The fifth,
+    `JOBS=4 bash tools/crossings.sh` on the cells of commit a8594d6 (the bias
+    bank of notes 22 and 25, the comparator of note 15 and the DAC's merged
+    extraction of note 24), ended without an ngspice error and exited with
+    0. Its figures of the sign-off rows are given below (misses in bold).
+    The script prints every figure, and build/crossings/figures.txt holds
+    them all. The cmp figures come from the comparator bench before its
+    shortening of note 19, which reads the same trip points within 25 uV.
 
     .. list-table::
        :header-rows: 1
@@ -489,26 +493,26 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
          - 117.0
          - 113.8
        * - bias.dump_vcm_mv (dump_offset, within 200)
-         - 52.6
-         - 59.5
-         - -2.6
-         - 60.9
-         - 14.7
-         - 43.0
+         - 22.8
+         - 30.2
+         - -31.9
+         - 31.1
+         - -15.0
+         - 13.6
        * - bias.snk_fine_ppm (within 2000)
-         - 179
-         - 223
-         - 408
-         - 181
-         - 341
-         - 252
+         - -95
+         - -104
+         - -11
+         - -109
+         - -79
+         - -33
        * - bias.src_fine_ppm (within 2000)
-         - 350
-         - 384
-         - 345
-         - 441
-         - 459
-         - 343
+         - 25
+         - 11
+         - -33
+         - 67
+         - 2
+         - 46
        * - dac.dnl_source_lsb, dac.dnl_sink_lsb (0.5 at most, no mismatch)
          - 0.0004
          - 0.0004
@@ -538,18 +542,18 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
          - 0.55
          - 0.17
        * - stability.int_pm_deg (integrator_phase_margin, 60 at least)
-         - 67.1
-         - 66.4
-         - 66.7
-         - 66.2
-         - 69.2
-         - 63.3
+         - 66.5
+         - 66.1
+         - 66.8
+         - 65.6
+         - 69.3
+         - 63.1
        * - stability.ca_pm_deg (counter_amp_phase_margin, 55 at least)
          - 66.8
          - 66.6
          - 66.6
          - 66.6
-         - 71.8
+         - 71.7
          - 58.0
        * - stability.gm_x_ms (int_gm_x, 0.6 at least)
          - **0.561**
@@ -568,13 +572,27 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
       runs in weak inversion, so its Gm falls with temperature, as at
       fast_hot (0.548 mS).
     - cmp_channel_decisions misses at ff_rc_high with one wrong decision at
-      5 mV. The run was not read further. The crossings are outside CI, so
-      this case is listed in signoff/pending (crossing_cmp_ff_rc_high), with
+      5 mV, as in the second and third runs. Its table
+      (build/crossings/ff_rc_high/cmp_channel/cmp_levels.txt, read evaluation
+      by evaluation with a short script) shows that it is the first
+      evaluation after the step from +150 to -5 mV, 290 ns after the step,
+      with inp - inn at -4.58 mV and a high decision. The 63 evaluations
+      that follow at that level are right, and so is the first one after
+      the opposite step (-150 to +5 mV). The two wrong evaluations at 2 mV
+      are of the same kind: each is the first one after the step from +-90
+      to -+2 mV. With the kit's resistors high the preamplifier's loads are
+      larger and it has not recovered from a 150 mV overdrive within one
+      cycle. In the channel out moves at I/Cint, under 60 mV a cycle for the
+      3 uA that X carries at most on 20 pF, so a 145 mV step between two
+      evaluations does not occur there after the first, discarded frame; no
+      channel run was made at this crossing. The crossings are outside CI,
+      so the case stays in signoff/pending (crossing_cmp_ff_rc_high), with
       hold_x_error and int_gm_x, whose rows are listed already.
 
-    With the two compensation units of note 13 the integrator keeps 63.3
-    degrees at ss_rc_low, and with the vdd3 bank of note 20 the source ratio
-    stays within 460 ppm at every crossing.
+    With the two compensation units of note 13 the integrator keeps 63.1
+    degrees at ss_rc_low with the comparator at out, and with the bias bank
+    of notes 22 and 25 the de-integration ratios stay within 110 ppm at
+    every crossing.
 
 15. Comparator in the channel's conditions. The comparator bench
     benches/cmp_channel.spice drives fscv_cmp as the channel does: the clock
@@ -994,6 +1012,51 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     own sign-off, took 511 CPU minutes and 81 minutes of wall time on 8
     cores (README section 6).
 
+    CI a8594d6, on a clean clone with nothing else running on the machine,
+    took 44.5 minutes of wall time and 278 CPU minutes (user time of
+    .ci/run). By the analysis times of its run logs, 213 of them went to the
+    34 channel transients (transfer 59, ripple 57, dc_fine 50, scan 48), 35
+    to the comparator bench's 33 runs (64 s each), 18 to fscv_dac's own
+    sign-off on the flat extraction (the dac bench and its planted fault at
+    three corners) and 7 to the dac bench in fscv. The 511 minutes of CI
+    eac5a97 do not compare with these: the crossings ran beside it, and a
+    coarse transfer that took 446 s there took 173 s alone. Two changes
+    were then run together in CI bb7be06 (clean clone, machine otherwise
+    idle).
+
+    .. list-table::
+       :header-rows: 1
+
+       * - change
+         - result in CI bb7be06 against CI a8594d6
+         - kept
+       * - xtrtol = 3 in the four channel decks, 20 ns ceiling kept
+         - channel transients 168 against 213 CPU minutes; frame codes moved
+           by 1 or 2 in 11 of the 34 runs; dc_fine at +35 nA read 227 for
+           224 (3 LSB, dc_fine_error missed) and the coarse transfer at
+           -0.9 of full scale at typical -119 for -117 (2.97 %); decision
+           counts the same except 19 against 16 in one coarse transfer at
+           slow_cold
+         - no
+       * - comparator bench: 160 cycles at Vth - 6 mV, then a triangle of
+           +-6 mV over 240 cycles each way, 50 uV a cycle as on the former
+           +-15 mV triangle over 600 cycles
+         - its 33 runs 19 against 35 CPU minutes; each of the 30 samples'
+           offsets within 25 uV of the former bench's (the sample at
+           +3.1 mV reads 3.125 mV)
+         - yes
+
+    CI bb7be06 took 36 minutes and 220 CPU minutes and failed on
+    dc_fine_error. The codes that xtrtol = 3 moves show how close the fine
+    frames sit to a decision, but a setting that moves a sign-off figure is
+    not kept. CI 335c67f, with XSPICE's trtol of 1 again and the short
+    comparator bench, is in README section 6. The channel transients alone
+    take more than 180 CPU minutes at trtol 1, so the 2-core bound stays
+    missed. What is left is fewer cycles a run (the 128-cycle hold before
+    release is 8 % of a fine scan) or fewer steps at the clock edges, and
+    each of these moves the comparator's decisions and has to be shown on
+    every run.
+
 20. De-integration ratios under mismatch. Two own rows hold the fine
     de-integration sink and source against 80 nA in each of 30 fixed-seed
     mismatch samples at typical within 1.5 %, which moves a reading at 0.9
@@ -1407,8 +1470,9 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     transfer at the three corners (ngspice directly, merged extraction, the
     comparator of note 15). It cut the time steps by 26 % (66 171 against
     89 771 at typical), read the same codes at typical (233) and counted no
-    flip. It is not used, because it has not been shown on every channel run
-    and note 12 found wrong decisions at larger settings.
+    flip. CI bb7be06 then ran it on every channel run; it moved the codes of
+    11 runs by 1 or 2 and put dc_fine_error at 3 LSB, so it is not used
+    (note 19).
 
 25. Supply ripple at slow_cold. The ripple run on vdd (rail 1) at slow_cold
     was rerun on the merged extraction of note 24 with each change of notes
