@@ -1049,10 +1049,13 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     CI bb7be06 took 36 minutes and 220 CPU minutes and failed on
     dc_fine_error. The codes that xtrtol = 3 moves show how close the fine
     frames sit to a decision, but a setting that moves a sign-off figure is
-    not kept. CI 335c67f, with XSPICE's trtol of 1 again and the short
-    comparator bench, is in README section 6. The channel transients alone
-    take more than 180 CPU minutes at trtol 1, so the 2-core bound stays
-    missed. What is left is fewer cycles a run (the 128-cycle hold before
+    not kept. CI e00b90a, with XSPICE's trtol of 1 again, the short
+    comparator bench and the decision rows on every channel run, took 49
+    minutes and 304 CPU minutes: 244 in the channel transients, whose decks
+    are those of CI a8594d6 (213 there), and 21 in the comparator's runs, so
+    the machine ran about 15 % slower than in CI a8594d6. The channel
+    transients alone take more than 180 CPU minutes at trtol 1, so the
+    2-core bound stays missed. What is left is fewer cycles a run (the 128-cycle hold before
     release is 8 % of a fine scan) or fewer steps at the clock edges, and
     each of these moves the comparator's decisions and has to be shown on
     every run.
@@ -1539,33 +1542,36 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
 3 Open problems
 ===============
 
-The rows below are unmet in the CI run of eac5a97 (schematic, trtol = 1,
-20 ns step ceiling, KLU) or, for the ripple runs on vdd3, in the `signoff
-sim` runs of df5f4b2. Each is listed in signoff/pending with its figure.
+The rows below are unmet in CI e00b90a (the DAC on its merged extraction,
+the other blocks on their schematics; trtol 1, 20 ns step ceiling, KLU with
+rshunt = 1e15 Ohm). Each is listed in signoff/pending with its figure.
 
-- The noise row is 18 % over (176.9 pA). The bias bank's reference diode and
-  DAC feed give 58 % of the output noise at 1 kHz, mostly thermal, and the
-  integrator's recycling mirrors most of the rest. The gate-line filter of
-  note 18 met the row but could not be kept; degeneration of the bank's
-  mirrors is the next attempt.
 - At slow_cold the comparator's decisions disagree with out - Vth beyond
-  5 mV in six channel runs (1 to 33 a run), in the coarse transfers, the
-  fine scan and both ripple runs. These runs were not yet read. At the other
-  corners every channel run counts 0.
-- The comparator's offset under mismatch reaches 3.1 mV in 1 of 30 samples
-  (limit 3 mV) after three attempts (note 15). The preamplifier takes its
-  current from Vth across a resistor, because the cell has no bias pin.
+  5 mV in eight channel runs: 14 and 16 in the coarse transfers, 1 in the
+  fine transfer at +0.9, 1 and 2 in the scans, 30 and 1 in the ripple runs
+  and 1 in the release at code 31. The comparator of note 15 decides on
+  its preamplifier's state of some 70 ns before the falling edge. The
+  faster preamplifier of note 23 cleared most of them but raised the vdd
+  ripple shift at slow_cold from 1 to 3 LSB (note 25), and was withdrawn. A
+  comparator that is fast on out and still averages the integrator's
+  supply ringing is the next attempt. At typical and fast_hot every channel
+  run counts 0.
+- The comparator's offset under mismatch reaches 3.125 mV in 1 of 30
+  samples (limit 3 mV) after three attempts (note 15). The preamplifier
+  takes its current from Vth across a resistor, because the cell has no
+  bias pin.
 - The follower holds X 4.4 to 5.6 mV from VCM at 3 uA (hold_x_error). The
   quarter-frame late hold absorbs the charge that this parks on the
-  electrode (note 17), so no reading depends on it any more, but the row
-  stays unmet.
-- The high-code release at fast_hot stops with "Timestep too small" at the
-  electrode's solution node (note 17).
-- X still moves 2.2 to 2.3 mV in the scans (scan_x_excursion), although the
-  comparator's kick on its input fell from 39 to 0.6 mV. The cause of the
-  rest is not found.
-- Gm at X is 0.548 mS at fast_hot (int_gm_x).
-- The channel rows simulate the DAC's schematic, not its extraction (note
-  16 and README section 3).
-- CI takes 511 CPU minutes, over the 180 at which a machine of 2 cores would
-  finish it within 120 minutes (note 19).
+  electrode (note 17), so the release at code 31 reads within 1 LSB at
+  every corner, but the row stays unmet.
+- X still moves 2.24 to 2.29 mV in the scans at typical
+  (scan_x_excursion), although the comparator's kick on its input fell from
+  39 to 0.6 mV. The cause of the rest is not found.
+- Gm at X is 0.548 mS at fast_hot (int_gm_x) and 0.561 mS at the
+  ss_hot_low crossing.
+- At the ff_rc_high crossing the cmp_channel bench makes one wrong decision
+  at 5 mV, right after a 145 mV step (note 14).
+- CI takes 278 to 304 CPU minutes, over the 180 at which a machine of 2
+  cores would finish it within 120 minutes (note 19 and README section 6).
+- main_typical (fine, 2 LSB) and supply_ripple (2 LSB) are met at their
+  limits, with no margin.

@@ -137,8 +137,8 @@ Figures of the rows are in README section 2 and in signoff/pending.
    * - RV1
      - With xtrtol = 7 the comparator's regenerated latch flipped within one time step, and a fine frame read +6 for about -168.
      - every channel figure in doubt
-     - The channel decks run at trtol 1 with a 20 ns step ceiling and KLU (design notes, notes 12 and 19). Each channel run saves clk, cmp, out and Vth.
-     - tools/decisions.tcl in every channel bench; rows decisions_* and flips_* at every corner of their rows' points
+     - The channel decks run at trtol 1 with a 20 ns step ceiling and KLU, with rshunt = 1e15 Ohm since the DAC is extracted (design notes, notes 12, 19 and 24). xtrtol = 3 moved the codes of 11 of 34 runs and is not used. Each channel run saves clk, cmp, out and Vth.
+     - tools/decisions.tcl in every channel bench; rows decisions_* and flips_* on every channel run, at the corners of the rows whose runs they read (unmet at slow_cold, pending)
    * - RV2
      - At default tolerances 19 changes of cmp within 0.1 ns after a rising edge remained.
      - a flip at the read edge is a wrong sign
@@ -157,8 +157,8 @@ Figures of the rows are in README section 2 and in signoff/pending.
    * - RV5
      - Code 31 against 2.48 uA read -97 for -64, and the ripple run on vdd3 overflowed.
      - blocks release_at_full_code and supply_ripple
-     - The late hold lasts a quarter frame with the DAC on X (note 17). The row now compares the first valid frame with the next one, because the settled reading carries the DAC's static full-code error (40 LSB, within the DAC rows). The follower's I/Gm error is not reduced. The overflow on vdd3 was a bench fault: the rail-2 current lost its sign in ngspice's parameter parser (note 21).
-     - row release_at_full_code at every corner; dc_fine prints x_release_mv; row supply_ripple; hold_x_error (unmet, pending)
+     - The late hold lasts a quarter frame with the DAC on X (note 17). The row now compares the first valid frame with the next one, because the settled reading carries the DAC's static full-code error (6 to 11 LSB in CI e00b90a, within the DAC rows); it reads 0 to 1 LSB at the three corners. The follower's I/Gm error is not reduced. The overflow on vdd3 was a bench fault: the rail-2 current lost its sign in ngspice's parameter parser (note 21).
+     - rows release_at_full_code, decisions_release and flips_release at every corner; dc_fine prints x_release_mv; row supply_ripple; hold_x_error (unmet, pending)
    * - RV6
      - The stability bench replaced the counter amplifier by a controlled source.
      - margins not measured under real loads
@@ -172,10 +172,10 @@ Figures of the rows are in README section 2 and in signoff/pending.
    * - RV8
      - Default tolerances cost 1.6 to 2 times the CPU, and CI took 434 CPU minutes.
      - CI would not finish on 2 cores
-     - KLU and a 32-cycle hold where no background is drawn; device bypass gave wrong operating points and is not used (note 19). Not enough: the channel runs stay above 180 CPU minutes.
-     - README section 5 gives CI's wall and CPU time; the counts of RV1 stay in every run
+     - KLU and a 32-cycle hold where no background is drawn; device bypass gave wrong operating points and is not used; the comparator bench's mismatch runs take half their former time (note 19). Not enough: the channel transients alone take about 213 CPU minutes, and xtrtol = 3, which cut them to 168, moved sign-off codes.
+     - README section 6 gives CI's wall and CPU time; the counts of RV1 stay in every run
    * - RV9
      - The bias bank's noise reaches X through the DAC mirror gates (60 % at 1 kHz).
      - blocks noise_fine
-     - A pseudo-resistor filter on the unit gate lines met the row (109.9 pA) but was withdrawn, because ngspice could not find its operating point in 2 of 30 mismatch samples (note 18). Degeneration of the bank is next.
-     - row noise_fine (unmet, pending); noise prints each block's share at 1 kHz
+     - A pseudo-resistor filter on the unit gate lines met the row but was withdrawn, because ngspice could not find its operating point in 2 of 30 mismatch samples (note 18). The bank's mirrors are now degenerated with 0.2 V across poly resistors and the DAC sink reference has its own PMOS pair on vdd3 (note 22): 109.7 to 128.1 pA at the three corners.
+     - row noise_fine; noise prints each block's share at 1 kHz, kit resistors included

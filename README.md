@@ -38,38 +38,39 @@ The blocks are listed in the table below.
 
 ## 2 Results
 
-The table gives each row of the specification with its figure, on the
-schematic (the channel rows simulate the DAC's schematic, see section 3).
-"CI eac5a97" is `.ci/run` on a clean clone of commit eac5a97 (section 6);
+The table gives each row of the specification with its figure. Every row of
+fscv simulates the DAC on its drawn layout (Magic's extraction with its
+fingers merged, section 3) and the other four blocks on their schematics.
+"CI e00b90a" is `.ci/run` on a clean clone of commit e00b90a (section 6);
 its figures are those of `signoff run`, which repeats the `signoff sim` runs
-exactly. The ripple runs on vdd3 are `signoff sim signoff/fscv.toml ripple
---corner CORNER --at rail=2` on commit df5f4b2, which mends their bench (design
-notes, note 21). A figure marked pending is not met and is listed in
-signoff/pending.
+exactly. A figure marked pending is not met and is listed in signoff/pending.
 
 | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|
-| dc_fine_error | 2 LSB | 1 LSB (worst of -35, -10, +10, +35 nA) | typical | schematic | CI eac5a97 |
-| transfer_error | 3 % of full scale | 2.97 % worst (fast_hot coarse +0.9), fine 0.23 to 1.41 % | all three | schematic, DAC not extracted | CI eac5a97 |
-| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.039, 0.024 LSB (30 samples) | typical | schematic | CI eac5a97 |
-| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.038 %, 0.050 % | all three | schematic | CI eac5a97 |
-| dac_dnl_source_layout (own, fscv_dac.toml) | 0.5 LSB | 0.0005 LSB, no mismatch | all three | extracted layout | CI eac5a97 |
-| noise_fine | 150 pA | 176.9 pA (typical, sink array), pending; a .noise estimate | all three | schematic | CI eac5a97 |
-| supply_ripple | 2 LSB | vdd: 1, 1, 1 LSB; vdd3: 0, 1, 1 LSB (typical, slow_cold, fast_hot) | all three | schematic | vdd: CI eac5a97; vdd3: `signoff sim` on df5f4b2 |
-| integrator_phase_margin | 60 deg | 65.0 deg worst, both loops on transistors | slow_cold | schematic | CI eac5a97 |
-| counter_amp_phase_margin | 55 deg | 60.6 deg worst | fast_hot | schematic | CI eac5a97 |
-| main_typical | 2 LSB | fine 1 LSB (-31 for -32), coarse 0.43 LSB | typical | schematic | CI eac5a97 |
-| main_corners | 3 % of full scale | 1.12 % worst | all three | schematic | CI eac5a97 |
-| supply_current | 90 uA | 79.3 uA | typical | schematic | CI eac5a97 |
+| dc_fine_error | 2 LSB | 1 LSB (worst of -35, -10, +10, +35 nA) | typical | schematic, DAC extracted | CI e00b90a |
+| transfer_error | 3 % of full scale | 2.19 % worst (coarse at +-0.9, typical and fast_hot), fine 0.23 to 1.41 % | all three | schematic, DAC extracted | CI e00b90a |
+| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.022, 0.019 LSB (30 mismatch samples) | typical | DAC extracted | CI e00b90a |
+| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.038 %, 0.050 % | all three | DAC extracted | CI e00b90a |
+| dac_dnl_source_layout (own, fscv_dac.toml) | 0.5 LSB | 0.0005 LSB worst, no mismatch | all three | DAC extracted (flat) | CI e00b90a |
+| noise_fine | 150 pA | 118.4, 109.7, 128.1 pA (typical, slow_cold, fast_hot); a .noise estimate of a clocked circuit | all three | schematic, DAC extracted | CI e00b90a |
+| supply_ripple | 2 LSB | vdd: 1, 1, 2 LSB; vdd3: 2, 0, 0 LSB (typical, slow_cold, fast_hot) | all three | schematic, DAC extracted | CI e00b90a |
+| integrator_phase_margin | 60 deg | 62.2 deg worst, both loops and the comparator on transistors | slow_cold | schematic | CI e00b90a |
+| counter_amp_phase_margin | 55 deg | 60.5 deg worst | fast_hot | schematic | CI e00b90a |
+| main_typical | 2 LSB | fine 2 LSB (-30 for -32), coarse 1.57 LSB | typical | schematic, DAC extracted | CI e00b90a |
+| main_corners | 3 % of full scale | 1.23 % worst | all three | schematic, DAC extracted | CI e00b90a |
+| supply_current | 90 uA | 79.0 uA | typical | schematic, DAC extracted | CI e00b90a |
 
-Own rows that are met include the comparator in the channel's conditions
-(0 wrong decisions at 5 mV and above, kick on inp 2.1 mV worst, Vth drift
-0.52 mV), its hysteresis (0.30 to 0.35 mV) and every count of comparator
-flips in the channel runs. The comparator's decisions disagree with out - Vth
-only at slow_cold (1 to 33 a run in six runs). These, the comparator's
-offset under mismatch (3.1 mV worst of 30 against 3 mV), hold_x_error,
-int_gm_x at fast_hot, scan_x_excursion and the high-code release at fast_hot
-are pending with their figures.
+main_typical (fine) and supply_ripple are met at their limits, with no
+margin. Own rows that are met include the release at code 31 (0 to 1 LSB at
+the three corners), the comparator in the channel's conditions (0 wrong
+decisions at 5 mV and above, kick on inp 2.1 mV worst, Vth drift 0.52 mV),
+its hysteresis (0.30 to 0.35 mV), the de-integration ratios under 30
+mismatch samples (sink -0.18 to +0.10 %, source -0.59 to +0.57 %) and every count of comparator flips in
+the channel runs. Pending with their figures: the comparator's decisions,
+which disagree with out - Vth only at slow_cold (1 to 30 a run in eight
+runs); its offset under mismatch (3.125 mV worst of 30 against 3 mV);
+hold_x_error (4.4 to 5.6 mV); int_gm_x at fast_hot (0.548 mS); and
+scan_x_excursion (2.24 to 2.29 mV).
 
 ## 3 DAC layout
 
@@ -80,7 +81,7 @@ both ends and equal taps in every gap, and the switches, buffers and level
 shifters of each bit in a slice above its array. `signoff run
 signoff/fscv_dac.toml` passes it: Magic DRC clean, Netgen LVS matching
 cells/fscv_dac.spice (206 devices, 19 ports), 194 080 um2 (456 x 426 um) and
-27.8 pF of extracted wiring capacitance (CI eac5a97, SIGNOFF PASS). The
+27.8 pF of extracted wiring capacitance (CI e00b90a, SIGNOFF PASS). The
 planted fault tests/faults/dac_layout_msb_unit_on_bit3.patch is caught by its
 DNL row. Every row of signoff/fscv.toml simulates the drawn DAC. `make
 extract` takes Magic's flat extraction from `signoff extract` (1694 fingers)
@@ -123,16 +124,15 @@ doc/fscv_dac_layout.png with the klayout module of $PYTHON_EXE.
 
 ## 6 Continuous integration
 
-`.ci/run` installs what it needs, builds the logic and the DAC layout and runs
-`make test`. The last run, on a clean clone of commit eac5a97, took 81 minutes
-of wall time on 8 cores and 511 CPU minutes (user time of `.ci/run`), nearly
-all of it in the 34 channel transients of `signoff run`. It ended in SIGNOFF
-OPEN for fscv, with every failing row on the pending list, SIGNOFF PASS for
-fscv_dac, and "8 passed, 0 failed". The CPU time is over the 180 minutes at
-which a machine of 2 cores would finish within 120 minutes; the channel runs
-cost about 0.7 s of CPU a clock cycle (design notes, note 19). The commits
-after eac5a97 change the ripple bench (its vdd3 runs, rerun with `signoff sim`
-at the three corners), the cmp_channel bench's decision counts (moved into
-tools/cmp_levels.tcl with its tests, the same figures at the three corners),
-signoff/pending, tools/crossings.sh, tools/sim_scan.sh and the documents. CI
-was not rerun after them.
+`.ci/run` installs what it needs, builds the logic, draws and extracts the
+DAC and runs `make test`. The last run, on a clean clone of commit e00b90a
+with nothing else running on the machine, took 49 minutes of wall time on
+8 cores and 304 CPU minutes (user time of `.ci/run`), most of it in the 34
+channel transients of `signoff run`. It ended in SIGNOFF OPEN for fscv, with
+every failing row on the pending list, SIGNOFF PASS for fscv_dac, and
+"11 passed, 0 failed". The CPU time is over the 180 minutes at which a
+machine of 2 cores would finish within 120 minutes: the 34 channel
+transients alone took 244 CPU minutes here and 213 in CI a8594d6 with the
+same decks (the machine's speed varies by that much between runs), at the
+simulator settings that keep their codes (design notes, note 19). The commit after e00b90a changes only
+README.md and doc/.
