@@ -22,7 +22,7 @@ cinp inp 0 50f
 * 160 cycles at vth - 6 mV for the Vth filter (36 us) to take the kick's
 * mean, a triangle of +-6 mV over 240 cycles each way (50 uV a cycle, as
 * before at +-15 mV over 600), then a +-20 mV square. The 30 mismatch
-* samples read -2.2 to +3.1 mV of offset, so both trip points lie inside.
+* samples read -2.2 to +3.125 mV of offset, so both trip points lie inside.
 vinp inp_s 0 pwl(0 {vth-6m} {160*tc} {vth-6m} {400*tc} {vth+6m} {640*tc} {vth-6m}
 +             {640*tc+1n} {vth+20m} {641*tc} {vth+20m} {641*tc+1n} {vth-20m}
 +             {642*tc} {vth-20m} {642*tc+1n} {vth+20m} {643*tc} {vth+20m} {643*tc+1n} {vth-20m})

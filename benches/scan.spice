@@ -28,9 +28,7 @@ fscv whole channel, scan with background subtraction and a dopamine step
 * in the next step (cmp_flips); 20 ns steps keep it in its state. KLU leaves
 * the time steps as they are and cuts the time per step by about a seventh.
 * With the DAC's extraction KLU found a singular matrix at a device's body
-* node; 1e15 Ohm on every node cures it and leaks 1 fA at X. xtrtol = 3
-* took a fifth to a third less time but moved codes by up to 2 LSB
-* (design notes, note 19), so XSPICE's trtol of 1 stays.
+* node; 1e15 Ohm on every node cures it and leaks 1 fA at X.
 .options klu rshunt=1e15
 .tran 50n {tend} 0 20n
 

@@ -65,8 +65,8 @@ margin. Own rows that are met include the release at code 31 (0 to 1 LSB at
 the three corners), the comparator in the channel's conditions (0 wrong
 decisions at 5 mV and above, kick on inp 2.1 mV worst, Vth drift 0.52 mV),
 its hysteresis (0.30 to 0.35 mV), the de-integration ratios under 30
-mismatch samples (sink -0.18 to +0.10 %, source -0.59 to +0.57 %) and every count of comparator flips in
-the channel runs. Pending with their figures: the comparator's decisions,
+mismatch samples (sink -0.18 to +0.10 %, source -0.59 to +0.57 %) and
+every count of comparator flips in the channel runs. Pending with their figures: the comparator's decisions,
 which disagree with out - Vth only at slow_cold (1 to 30 a run in eight
 runs); its offset under mismatch (3.125 mV worst of 30 against 3 mV);
 hold_x_error (4.4 to 5.6 mV); int_gm_x at fast_hot (0.548 mS); and
@@ -134,5 +134,6 @@ every failing row on the pending list, SIGNOFF PASS for fscv_dac, and
 machine of 2 cores would finish within 120 minutes: the 34 channel
 transients alone took 244 CPU minutes here and 213 in CI a8594d6 with the
 same decks (the machine's speed varies by that much between runs), at the
-simulator settings that keep their codes (design notes, note 19). The commit after e00b90a changes only
-README.md and doc/.
+simulator settings that keep their codes (design notes, note 19). The
+commits after e00b90a change README.md, doc/ and comments of five benches,
+no line that ngspice simulates.
