@@ -12,8 +12,8 @@ vclk clk_s 0 pulse(0 {vdd} 0 1n 1n {tc/2-1n} {tc})
 rclk clk_s clk 100
 vinn inn_s 0 {vth}
 
-* source impedances of the channel: Vth from the filtered divider, the
-* integrator output behind its plate switch
+* source impedances of the channel: Vth from the filtered divider, and Cint's
+* plate behind its switch, taken as 5 kOhm, which kicks back harder than 20 pF
 rinn inn_s inn 1.2meg
 cinn inn 0 30p
 rinp inp_s inp 5k

@@ -26,7 +26,8 @@ vinn inn_s 0 {vth}
 rinn inn_s inn 1.2meg
 cinn inn 0 30p
 
-* integrator output behind the plate switch
+* Cint's plate behind its switch, taken as 5 kOhm and 300 fF, which kicks
+* back harder than Cint's 20 pF
 rinp inp_s inp 5k
 cinp inp 0 300f
 

@@ -63,7 +63,7 @@ vp_nfm p_nfm 0 {nfrm}
 set num_threads=1
 * XSPICE sets trtol to 1, and it stays there: with xtrtol = 7 the comparator's
 * latch flipped inside one time step and fine frames read their sign wrong.
-save vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida p_nfm we vcm vrail1#branch vrail2#branch clk xchan.cmp xchan.xafe.out xchan.xafe.vth
+save vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida p_nfm we vcm vrail1#branch vrail2#branch clk xchan.cmp xchan.xafe.out xchan.xafe.plate xchan.xafe.vth
 run
 
 * frame codes are decoded by tools/frames.tcl from this table
@@ -73,9 +73,9 @@ wrdata frames.txt vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_l
 
 * comparator decisions are checked by tools/decisions.tcl from this table
 let cmp = v(xchan.cmp)
-let out = v(xchan.xafe.out)
+let inp = v(xchan.xafe.plate)
 let vth = v(xchan.xafe.vth)
-wrdata decisions.txt vdd_s p_t0 clk cmp out vth
+wrdata decisions.txt vdd_s p_t0 clk cmp inp vth
 
 let tclk = 390.625e-9
 let t0   = v(p_t0)[0]

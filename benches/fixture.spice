@@ -36,4 +36,4 @@ xchan vdd vdd3 vss we re ce vset vcm iref clk rst_n coarse win_ox win_red
 +     cox4 cox3 cox2 cox1 cox0 crd4 crd3 crd2 crd1 crd0
 +     valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 hold fscv_channel
 
-.ic v(we)={7*vdd/9} v(xchan.xafe.xint.plate)={vdd/2} v(xchan.xafe.out)={vdd/2}
+.ic v(we)={7*vdd/9} v(xchan.xafe.plate)={vdd/2} v(xchan.xafe.out)={vdd/2}

@@ -18,7 +18,7 @@ i_bias_c    0        ibias_c  1u
 * ------------------------------------------------------------------------------
 * Hold: follower carries the electrode current
 * ------------------------------------------------------------------------------
-xhold       vdd_h 0 x_h vcm vth out_h hold_on ibias_h fscv_int
+xhold       vdd_h 0 x_h vcm vth out_h plate_h hold_on ibias_h fscv_int
 c_dac_h     x_h      0        1p
 i_load      x_h      0        3u
 
@@ -27,9 +27,9 @@ i_load      x_h      0        3u
 * ------------------------------------------------------------------------------
 * The inductor shorts out to X at DC and the source adds VCM - Vth, so the
 * operating point is that of a settled integrator.
-xdut        vdd_c 0 x_c vcm vth out_c hold_off ibias_c fscv_int
+xdut        vdd_c 0 x_c vcm vth out_c plate_c hold_off ibias_c fscv_int
 c_dac_c     x_c      0        1p
-c_cmp       out_c    0        20f
+c_cmp       plate_c  0        20f
 l_return    out_c    ret      1g
 e_return    x_c      ret      vcm      vth      1
 i_dac       0        x_c      1.04u

@@ -28,10 +28,10 @@ vset_noise  sp_noise  0  dc {7*vdd/9+shift_mid} ac 1
 * The counter amplifier's output pin (amp) and the counter electrode (load) are
 * separate ports, so that its loop can be cut there. Bias currents are ideal.
 .subckt loops vdd vdd3 vcm_in vcm vth setpoint x out re amp load
-xint      vdd 0 x vcm_in vth out 0 ib_int fscv_int
+xint      vdd 0 x vcm_in vth out plate 0 ib_int fscv_int
 i_int     0         ib_int    1u
-* the comparator itself on out, clock held high (reset), about 160 fF
-xcmp      vdd 0 out vth vdd cmp_q fscv_cmp
+* the comparator itself on the plate, clock held high (reset), about 160 fF
+xcmp      vdd 0 plate vth vdd cmp_q fscv_cmp
 
 * DAC at code 13 and the nominal Isub drawn from X, both noiseless
 c_dac     x         0         1p
@@ -106,7 +106,7 @@ xnoise      vdd vdd3 vcm vcm vth sp_noise nz_x nz_out      nz_re      nz_ce     
 * Transconductance copy: X driven, out held at Vth
 * ------------------------------------------------------------------------------
 i_bias_gm   0         ibias_gm  1u
-xgm         vdd 0 x_gm vcm vth out_gm 0 ibias_gm fscv_int
+xgm         vdd 0 x_gm vcm vth out_gm plate_gm 0 ibias_gm fscv_int
 vx_gm       x_gm      0         dc {7*vdd/9} ac 1
 vout_gm     out_gm    0         {vdd/2}
 

@@ -1,7 +1,11 @@
 * ==============================================================================
 * fscv_int.spice  recycling folded-cascode integrator with hold switches
 * ==============================================================================
-.subckt fscv_int vdd vss x vcm vth out hold ibias
+* plate is Cint's output plate, for the comparator. The plate switch is near
+* its dead zone at mid-rail at slow_cold (tens of kOhm), and the reference
+* current through it moves out by up to 14 mV that settle only near the
+* evaluation; the plate carries the charge state without that drop.
+.subckt fscv_int vdd vss x vcm vth out plate hold ibias
 
 * ------------------------------------------------------------------------------
 * Bias from the 1 uA reference

@@ -1539,39 +1539,102 @@ with its cause and fix. The runs are `signoff sim signoff/fscv.toml BENCH
     out and still averages the integrator's supply ringing, or an integrator
     output with less ringing after a supply step, is the next attempt.
 
+26. Comparator decisions at slow_cold (attempt 3 on the decision rows, met).
+    In the coarse transfer at +0.9 of full scale at slow_cold, which
+    counted 16 wrong evaluations, out - Vth moved by about 14 mV in the
+    clock-high half after each change of the reference current and settled
+    only near the falling edge, while Cint's plate moved by the 1.5 mV that a
+    cycle's charge gives (ngspice on the `signoff sim` deck with the plate,
+    out, the reference enables and the preamplifier outputs saved). The
+    difference is the drop across the plate switch. At 1.62 V and 0 C its
+    NMOS and PMOS both sit near threshold at mid-rail with their body effect,
+    so the integrator's current crosses it at some 30 to 40 kOhm (13.8 mV
+    more for 350 nA). The preamplifier, 80 ns behind its input, decided on
+    the drop of the cycle before. The faster preamplifiers of notes 23 and 25
+    followed out, and with it the integrator's ringing after a vdd edge.
+
+    The comparator now senses the plate, a new pin of fscv_int, which holds
+    the charge state without the switch's drop, and the switch with Cint
+    keeps out's ringing off it. tools/decisions.tcl checks each decision
+    against the plate (column inp of the decks' tables). The first runs are
+    ngspice on the deck that `signoff sim` writes, schematic with the DAC
+    extracted.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - run
+         - comparator on out
+         - comparator on the plate
+       * - transfer, coarse +0.9, slow_cold
+         - 16 wrong, code 117, X 1.81 mV
+         - 0 wrong, code 118, X 0.68 mV
+       * - transfer, coarse +0.9, typical
+         - 0 wrong, code 118, X 2.60 mV
+         - 0 wrong, code 118, X 0.78 mV
+
+    The largest X - VCM after the release fell in every run. The cause is not
+    proven; in hold the comparator no longer sees out at X, 0.45 V above
+    Vth, so its preamplifier no longer leaves hold saturated.
+
+    Two whole `signoff run signoff/fscv.toml` runs followed (schematic, DAC
+    on its merged extraction, outside CI).
+
+    - With the plate sensing and the integrator's tail widened from 118 to
+      136 um for int_gm_x (0.600 mS at 130 um, 0.625 mS at 136 um at
+      fast_hot, about 5 uA more, hold_x_error 3.9 to 5.1 mV): every
+      decision count 0 at every corner, int_gm_x and scan_x_excursion met,
+      noise_fine 124.4 pA worst, supply 84.4 uA, but scan_reduction_window
+      read 34 for 36.6 (2.57 LSB, limit 2). Read with the residue at the
+      frame boundaries (plate - Vth just before each boundary edge), the
+      step is 35.91, so 1.9 LSB of the miss is the quantiser's. A longer
+      hold before release (384 cycles) and a longer late hold (128 cycles),
+      each on a six- or four-frame scratch run without the step, showed the
+      first valid frame 0.3 to 0.6 LSB above the settled ones, within the
+      0.3 to 0.4 LSB that the corrected frames scatter by. The row was met
+      before, so this change was not kept.
+    - With the plate sensing alone (as built): every met row stays met and
+      every decision and flip count is 0 at every corner (44.5 min wall,
+      311 CPU min of user time). scan_x_excursion is met (0.39 to 0.57 mV).
+      The integrator's margin rose from 62.2 to 65.8 degrees at slow_cold,
+      because the comparator's 160 fF left out. int_gm_x stays unmet at
+      fast_hot (0.548 mS).
+
+    The crossings were run again on the cells as built (`JOBS=7 bash
+    tools/crossings.sh`, sixth run, exit 0, 10 CPU min). The comparator and
+    its benches are unchanged, so cmp and cmp_channel print what note 14
+    gives, with the one wrong decision at ff_rc_high. With the comparator on
+    the plate the integrator keeps 63.8 to 69.5 degrees at the six crossings
+    (ss_rc_low the least), hold_x_error reads 4.7 to 5.4 mV and int_gm_x
+    0.561 mS at ss_hot_low, as before.
+
 3 Open problems
 ===============
 
-The rows below are unmet in CI e00b90a (the DAC on its merged extraction,
-the other blocks on their schematics; trtol 1, 20 ns step ceiling, KLU with
-rshunt = 1e15 Ohm). Each is listed in signoff/pending with its figure.
+The rows below are unmet in the second whole run of note 26 (the DAC on its
+merged extraction, the other blocks on their schematics; trtol 1, 20 ns
+step ceiling, KLU with rshunt = 1e15 Ohm). Each is listed in
+signoff/pending with its figure.
 
-- At slow_cold the comparator's decisions disagree with out - Vth beyond
-  5 mV in eight channel runs: 14 and 16 in the coarse transfers, 1 in the
-  fine transfer at +0.9, 1 and 2 in the scans, 30 and 1 in the ripple runs
-  and 1 in the release at code 31. The comparator of note 15 decides on
-  its preamplifier's state of some 70 ns before the falling edge. The
-  faster preamplifier of note 23 cleared most of them but raised the vdd
-  ripple shift at slow_cold from 1 to 3 LSB (note 25), and was withdrawn. A
-  comparator that is fast on out and still averages the integrator's
-  supply ringing is the next attempt. At typical and fast_hot every channel
-  run counts 0.
 - The comparator's offset under mismatch reaches 3.125 mV in 1 of 30
   samples (limit 3 mV) after three attempts (note 15). The preamplifier
   takes its current from Vth across a resistor, because the cell has no
   bias pin.
-- The follower holds X 4.4 to 5.6 mV from VCM at 3 uA (hold_x_error). The
-  quarter-frame late hold absorbs the charge that this parks on the
-  electrode (note 17), so the release at code 31 reads within 1 LSB at
-  every corner, but the row stays unmet.
-- X still moves 2.24 to 2.29 mV in the scans at typical
-  (scan_x_excursion), although the comparator's kick on its input fell from
-  39 to 0.6 mV. The cause of the rest is not found.
-- Gm at X is 0.548 mS at fast_hot (int_gm_x) and 0.561 mS at the
-  ss_hot_low crossing.
+- The follower holds X 4.4 to 5.6 mV from VCM at 3 uA (hold_x_error). A
+  single-stage OTA as follower needs I/Gm across its inputs, so 1 mV at
+  3 uA needs 3 mS, five times the pair's Gm. The quarter-frame late hold
+  absorbs the charge that this parks on the electrode (note 17), so the
+  release at code 31 reads within 1 LSB at every corner.
+- Gm at X is 0.548 mS at fast_hot (int_gm_x). A tail of 136 um met it in
+  note 26, but that change was not kept.
 - At the ff_rc_high crossing the cmp_channel bench makes one wrong decision
   at 5 mV, right after a 145 mV step (note 14).
-- CI takes 278 to 304 CPU minutes, over the 180 at which a machine of 2
+- CI takes about 300 CPU minutes, over the 180 at which a machine of 2
   cores would finish it within 120 minutes (note 19 and README section 6).
-- main_typical (fine, 2 LSB) and supply_ripple (2 LSB) are met at their
-  limits, with no margin.
+- The rows read as the difference of two frames (main_typical,
+  scan_reduction_window, supply_ripple) carry up to about 2 LSB of the
+  quantiser's own error, because the residue at a frame boundary spans
+  about 1.2 LSB. In the run as built they read 0 to 2 LSB, and 0.04 to
+  0.74 LSB once the residue is counted as in note 26. transfer_error reads
+  2.97 % at its worst (coarse, fast_hot), of which one frame's residue can
+  be up to 0.9 %.

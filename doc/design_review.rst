@@ -137,8 +137,8 @@ Figures of the rows are in README section 2 and in signoff/pending.
    * - RV1
      - With xtrtol = 7 the comparator's regenerated latch flipped within one time step, and a fine frame read +6 for about -168.
      - every channel figure in doubt
-     - The channel decks run at trtol 1 with a 20 ns step ceiling and KLU, with rshunt = 1e15 Ohm since the DAC is extracted (design notes, notes 12, 19 and 24). xtrtol = 3 moved the codes of 11 of 34 runs and is not used. Each channel run saves clk, cmp, out and Vth.
-     - tools/decisions.tcl in every channel bench; rows decisions_* and flips_* on every channel run, at the corners of the rows whose runs they read (unmet at slow_cold, pending)
+     - The channel decks run at trtol 1 with a 20 ns step ceiling and KLU, with rshunt = 1e15 Ohm since the DAC is extracted (design notes, notes 12, 19 and 24). xtrtol = 3 moved the codes of 11 of 34 runs and is not used. Each channel run saves clk, cmp, out, Cint's plate and Vth.
+     - tools/decisions.tcl in every channel bench; rows decisions_* and flips_* on every channel run, at the corners of the rows whose runs they read, 0 at every corner since the comparator senses Cint's plate (note 26)
    * - RV2
      - At default tolerances 19 changes of cmp within 0.1 ns after a rising edge remained.
      - a flip at the read edge is a wrong sign
@@ -152,7 +152,7 @@ Figures of the rows are in README section 2 and in signoff/pending.
    * - RV4
      - The comparator kicked out by +50 and -18 mV at the clock edges, and X moved 0.8 mV through Cint.
      - accuracy, row scan_x_excursion
-     - As RV3. The kick on inp behind 5 kOhm and 300 fF fell from 39.2 to 0.57 mV in the cmp_channel bench.
+     - As RV3. The kick on inp behind 5 kOhm and 300 fF fell from 39.2 to 0.57 mV in the cmp_channel bench, and X still moved 2.3 mV. With the comparator on Cint's plate (note 26) X moves 0.39 to 0.57 mV in the scans.
      - rows cmp_channel_kick and scan_x_excursion
    * - RV5
      - Code 31 against 2.48 uA read -97 for -64, and the ripple run on vdd3 overflowed.

@@ -19,7 +19,7 @@ proc write_table {name inputs args} {
     global work tclk
     array set opt {answers {} flips {} vdd 1.8 t0 0 drop {} garble 0}
     array set opt $args
-    set columns {time vdd_s p_t0 clk cmp out vth}
+    set columns {time vdd_s p_t0 clk cmp inp vth}
     set keep {}
     foreach column $columns { if {[lsearch -exact $opt(drop) $column] < 0} { lappend keep $column } }
     set vth 0.9
@@ -34,23 +34,23 @@ proc write_table {name inputs args} {
         set tf [expr {$k*$tclk}]
         set tr [expr {$tf + $tclk/2}]
         set answer [expr {[llength $opt(answers)] ? [lindex $opt(answers) $k-1] : ($input > 0)}]
-        set out [expr {$vth + $input}]
-        lappend rows [list [expr {$tf - 2e-9}] $opt(vdd) $q $out]
-        lappend rows [list [expr {$tf + 1e-9}] 0 $q $out]
-        lappend rows [list [expr {$tf + 9e-9}] 0 $q $out]
+        set inp [expr {$vth + $input}]
+        lappend rows [list [expr {$tf - 2e-9}] $opt(vdd) $q $inp]
+        lappend rows [list [expr {$tf + 1e-9}] 0 $q $inp]
+        lappend rows [list [expr {$tf + 9e-9}] 0 $q $inp]
         set q $answer
-        lappend rows [list [expr {$tf + 11e-9}] 0 $q $out]
-        lappend rows [list [expr {$tr - 2e-9}] 0 $q $out]
-        lappend rows [list [expr {$tr + 1e-9}] $opt(vdd) $q $out]
+        lappend rows [list [expr {$tf + 11e-9}] 0 $q $inp]
+        lappend rows [list [expr {$tr - 2e-9}] 0 $q $inp]
+        lappend rows [list [expr {$tr + 1e-9}] $opt(vdd) $q $inp]
         if {[lsearch -exact $opt(flips) $k] >= 0} {
             set q [expr {!$q}]
-            lappend rows [list [expr {$tr + 1.2e-9}] $opt(vdd) $q $out]
+            lappend rows [list [expr {$tr + 1.2e-9}] $opt(vdd) $q $inp]
         }
     }
     set n 0
     foreach row $rows {
-        lassign $row t clk level out
-        set values [list $t $opt(vdd) $opt(t0) $clk [expr {$level*$opt(vdd)}] $out $vth]
+        lassign $row t clk level inp
+        set values [list $t $opt(vdd) $opt(t0) $clk [expr {$level*$opt(vdd)}] $inp $vth]
         set line {}
         foreach column $columns value $values {
             if {[lsearch -exact $keep $column] >= 0} { lappend line $value }

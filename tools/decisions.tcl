@@ -5,11 +5,12 @@
 # Usage: tclsh tools/decisions.tcl [TABLE]
 # TABLE, by default decisions.txt in $SIGNOFF_DIR, is the wrdata output of the
 # deck (wr_singlescale, wr_vecnames) with the columns time, vdd_s, p_t0, clk,
-# cmp, out and vth, saved at every time step.
+# cmp, inp and vth, saved at every time step. inp is the comparator's input
+# (Cint's plate in the channel).
 #
 # The comparator evaluates while clk is low and fscv_ctrl reads cmp at the
 # rising edge. An evaluation is wrong when cmp, 5 ns before that edge, disagrees
-# with out - vth taken 1 ns before the falling edge by more than the band. A
+# with inp - vth taken 1 ns before the falling edge by more than the band. A
 # flip is any change of cmp outside the clock-low half, where none can be
 # physical.
 
@@ -90,7 +91,7 @@ proc say {name value} { puts [format "%s = %.6g" $name $value] }
 # ------------------------------------------------------------------ counts
 proc count_decisions {path} {
     global band before read
-    lassign [read_columns $path {time vdd_s p_t0 clk cmp out vth}] times vdd t0 clk cmp out vth
+    lassign [read_columns $path {time vdd_s p_t0 clk cmp inp vth}] times vdd t0 clk cmp inp vth
     set half [expr {[lindex $vdd 0]/2}]
     set start [lindex $t0 0]
     set falls  [crossings $times $clk $half -1]
@@ -113,8 +114,8 @@ proc count_decisions {path} {
         }
         if {$tr eq ""} break
         lappend windows $tf $tr
-        set cursor_out $cursor_in
-        set input [expr {[sample $times $out [expr {$tf - $before}] cursor_in] - [sample $times $vth [expr {$tf - $before}] cursor_out]}]
+        set cursor_vth $cursor_in
+        set input [expr {[sample $times $inp [expr {$tf - $before}] cursor_in] - [sample $times $vth [expr {$tf - $before}] cursor_vth]}]
         set decision [expr {[sample $times $cmp [expr {$tr - $read}] cursor_q] > $half}]
         incr evaluations
         if {abs($input) > $band && ($input > 0) != $decision} { incr wrong }
