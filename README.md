@@ -41,36 +41,43 @@ The blocks are listed in the table below.
 The table gives each row of the specification with its figure. Every row of
 fscv simulates the DAC on its drawn layout (Magic's extraction with its
 fingers merged, section 3) and the other four blocks on their schematics.
-"CI e00b90a" is `.ci/run` on a clean clone of commit e00b90a (section 6);
+"CI 6a329c8" is `.ci/run` on a clean clone of commit 6a329c8 (section 6);
 its figures are those of `signoff run`, which repeats the `signoff sim` runs
 exactly. A figure marked pending is not met and is listed in signoff/pending.
 
 | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|
-| dc_fine_error | 2 LSB | 1 LSB (worst of -35, -10, +10, +35 nA) | typical | schematic, DAC extracted | CI e00b90a |
-| transfer_error | 3 % of full scale | 2.19 % worst (coarse at +-0.9, typical and fast_hot), fine 0.23 to 1.41 % | all three | schematic, DAC extracted | CI e00b90a |
-| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.022, 0.019 LSB (30 mismatch samples) | typical | DAC extracted | CI e00b90a |
-| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.038 %, 0.050 % | all three | DAC extracted | CI e00b90a |
-| dac_dnl_source_layout (own, fscv_dac.toml) | 0.5 LSB | 0.0005 LSB worst, no mismatch | all three | DAC extracted (flat) | CI e00b90a |
-| noise_fine | 150 pA | 118.4, 109.7, 128.1 pA (typical, slow_cold, fast_hot); a .noise estimate of a clocked circuit | all three | schematic, DAC extracted | CI e00b90a |
-| supply_ripple | 2 LSB | vdd: 1, 1, 2 LSB; vdd3: 2, 0, 0 LSB (typical, slow_cold, fast_hot) | all three | schematic, DAC extracted | CI e00b90a |
-| integrator_phase_margin | 60 deg | 62.2 deg worst, both loops and the comparator on transistors | slow_cold | schematic | CI e00b90a |
-| counter_amp_phase_margin | 55 deg | 60.5 deg worst | fast_hot | schematic | CI e00b90a |
-| main_typical | 2 LSB | fine 2 LSB (-30 for -32), coarse 1.57 LSB | typical | schematic, DAC extracted | CI e00b90a |
-| main_corners | 3 % of full scale | 1.23 % worst | all three | schematic, DAC extracted | CI e00b90a |
-| supply_current | 90 uA | 79.0 uA | typical | schematic, DAC extracted | CI e00b90a |
+| dc_fine_error | 2 LSB | 1 LSB (worst of -35, -10, +10, +35 nA) | typical | schematic, DAC extracted | CI 6a329c8 |
+| transfer_error | 3 % of full scale | 2.97 % worst (coarse at +0.9, fast_hot), fine 0.63 to 1.02 % | all three | schematic, DAC extracted | CI 6a329c8 |
+| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.022, 0.019 LSB (30 mismatch samples) | typical | DAC extracted | CI 6a329c8 |
+| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.038 %, 0.050 % | all three | DAC extracted | CI 6a329c8 |
+| dac_dnl_source_layout (own, fscv_dac.toml) | 0.5 LSB | 0.0005 LSB worst, no mismatch | all three | DAC extracted (flat) | CI 6a329c8 |
+| noise_fine | 150 pA | 118.4, 109.7, 128.1 pA (typical, slow_cold, fast_hot); a .noise estimate of a clocked circuit | all three | schematic, DAC extracted | CI 6a329c8 |
+| supply_ripple | 2 LSB | vdd: 1, 0, 2 LSB; vdd3: 1, 1, 0 LSB (typical, slow_cold, fast_hot); 0.24 to 0.74 LSB with the residue counted | all three | schematic, DAC extracted | CI 6a329c8 |
+| integrator_phase_margin | 60 deg | 65.8 deg worst, both loops and the comparator on transistors | slow_cold | schematic | CI 6a329c8 |
+| counter_amp_phase_margin | 55 deg | 60.5 deg worst | fast_hot | schematic | CI 6a329c8 |
+| main_typical | 2 LSB | fine 0 LSB (-32 for -32, -31.43 with the residue counted), coarse 1.57 LSB (-36.06 for -36.57) | typical | schematic, DAC extracted | CI 6a329c8 |
+| main_corners | 3 % of full scale | 1.23 % worst | all three | schematic, DAC extracted | CI 6a329c8 |
+| supply_current | 90 uA | 79.0 uA | typical | schematic, DAC extracted | CI 6a329c8 |
 
-main_typical (fine) and supply_ripple are met at their limits, with no
-margin. Own rows that are met include the release at code 31 (0 to 1 LSB at
-the three corners), the comparator in the channel's conditions (0 wrong
-decisions at 5 mV and above, kick on inp 2.1 mV worst, Vth drift 0.52 mV),
-its hysteresis (0.30 to 0.35 mV), the de-integration ratios under 30
-mismatch samples (sink -0.18 to +0.10 %, source -0.59 to +0.57 %) and
-every count of comparator flips in the channel runs. Pending with their figures: the comparator's decisions,
-which disagree with out - Vth only at slow_cold (1 to 30 a run in eight
-runs); its offset under mismatch (3.125 mV worst of 30 against 3 mV);
-hold_x_error (4.4 to 5.6 mV); int_gm_x at fast_hot (0.548 mS); and
-scan_x_excursion (2.24 to 2.29 mV).
+The rows read as the difference of two frames (main_typical,
+scan_reduction_window, supply_ripple) carry up to about 2 LSB of the
+quantiser's own error, because the integrator's residue at a frame boundary
+spans about 1.2 LSB. Read with that residue (Cint's plate less Vth just
+before each frame boundary, design notes, note 26) the same runs of CI
+6a329c8 give 0.04 to 0.74 LSB for the scan steps and the ripple shifts, so
+most of each digital figure is the quantiser's; this reading has no row yet.
+Own rows that are met include every count of wrong comparator decisions
+and flips in the channel runs, 0 at every corner since the comparator
+senses Cint's plate (note 26), the largest X - VCM after the release in
+the scans (0.39 to 0.57 mV), the release at code 31 (0 to 1 LSB at the three
+corners), the comparator in the channel's conditions (0 wrong decisions at
+5 mV and above, kick on inp 2.1 mV worst, Vth drift 0.52 mV), its
+hysteresis (0.30 to 0.35 mV) and the de-integration ratios under 30
+mismatch samples (sink -0.18 to +0.10 %, source -0.59 to +0.57 %). Pending
+with their figures: the comparator's offset under mismatch (3.125 mV worst
+of 30 against 3 mV), hold_x_error (4.4 to 5.6 mV) and int_gm_x at fast_hot
+(0.548 mS).
 
 ## 3 DAC layout
 
@@ -81,7 +88,7 @@ both ends and equal taps in every gap, and the switches, buffers and level
 shifters of each bit in a slice above its array. `signoff run
 signoff/fscv_dac.toml` passes it: Magic DRC clean, Netgen LVS matching
 cells/fscv_dac.spice (206 devices, 19 ports), 194 080 um2 (456 x 426 um) and
-27.8 pF of extracted wiring capacitance (CI e00b90a, SIGNOFF PASS). The
+27.8 pF of extracted wiring capacitance (CI 6a329c8, SIGNOFF PASS). The
 planted fault tests/faults/dac_layout_msb_unit_on_bit3.patch is caught by its
 DNL row. Every row of signoff/fscv.toml simulates the drawn DAC. `make
 extract` takes Magic's flat extraction from `signoff extract` (1694 fingers)
@@ -125,15 +132,12 @@ doc/fscv_dac_layout.png with the klayout module of $PYTHON_EXE.
 ## 6 Continuous integration
 
 `.ci/run` installs what it needs, builds the logic, draws and extracts the
-DAC and runs `make test`. The last run, on a clean clone of commit e00b90a
-with nothing else running on the machine, took 49 minutes of wall time on
-8 cores and 304 CPU minutes (user time of `.ci/run`), most of it in the 34
+DAC and runs `make test`. The last run, on a clean clone of commit 6a329c8
+with nothing else running on the machine, took 48 minutes of wall time on
+8 cores and 297 CPU minutes (user time of `.ci/run`), most of it in the 34
 channel transients of `signoff run`. It ended in SIGNOFF OPEN for fscv, with
 every failing row on the pending list, SIGNOFF PASS for fscv_dac, and
 "11 passed, 0 failed". The CPU time is over the 180 minutes at which a
-machine of 2 cores would finish within 120 minutes: the 34 channel
-transients alone took 244 CPU minutes here and 213 in CI a8594d6 with the
-same decks (the machine's speed varies by that much between runs), at the
-simulator settings that keep their codes (design notes, note 19). The
-commits after e00b90a change README.md, doc/ and comments of five benches,
-no line that ngspice simulates.
+machine of 2 cores would finish within 120 minutes, at the simulator
+settings that keep their codes (design notes, note 19). The commit after
+6a329c8 changes README.md only.
