@@ -4,7 +4,9 @@ fscv_cmp hysteresis, offset, decision time and current
 * ==============================================================================
 .param vth = {vdd/2}
 .param tc  = 390.625n
-.option reltol=1e-5
+* The trip points move by 50 uV a cycle, so the default reltol is too loose;
+* 3e-5 reads the same trip points as 1e-5 in four samples at 18 % less time.
+.option reltol=3e-5
 
 vdd  vdd  0 {vdd}
 vss  vss  0 0
@@ -19,13 +21,14 @@ cinn inn 0 30p
 rinp inp_s inp 5k
 cinp inp 0 50f
 
-* 160 cycles at vth - 6 mV for the Vth filter (36 us) to take the kick's
-* mean, a triangle of +-6 mV over 240 cycles each way (50 uV a cycle, as
-* before at +-15 mV over 600), then a +-20 mV square. The 30 mismatch
-* samples read -2.2 to +3.125 mV of offset, so both trip points lie inside.
-vinp inp_s 0 pwl(0 {vth-6m} {160*tc} {vth-6m} {400*tc} {vth+6m} {640*tc} {vth-6m}
-+             {640*tc+1n} {vth+20m} {641*tc} {vth+20m} {641*tc+1n} {vth-20m}
-+             {642*tc} {vth-20m} {642*tc+1n} {vth+20m} {643*tc} {vth+20m} {643*tc+1n} {vth-20m})
+* 160 cycles at vth - 4.5 mV for the Vth filter (36 us) to take the kick's
+* mean, a triangle of +-4.5 mV over 180 cycles each way (50 uV a cycle, as
+* before at +-6 mV over 240), then a +-20 mV square. The 30 mismatch
+* samples read -2.2 to +3.125 mV of offset with 0.35 mV of hysteresis, so
+* both trip points lie inside, and a trip point outside fails the run.
+vinp inp_s 0 pwl(0 {vth-4.5m} {160*tc} {vth-4.5m} {340*tc} {vth+4.5m} {520*tc} {vth-4.5m}
++             {520*tc+1n} {vth+20m} {521*tc} {vth+20m} {521*tc+1n} {vth-20m}
++             {522*tc} {vth-20m} {522*tc+1n} {vth+20m} {523*tc} {vth+20m} {523*tc+1n} {vth-20m})
 
 xdut vdd vss inp inn clk q fscv_cmp
 cload q 0 10f
@@ -34,10 +37,10 @@ cload q 0 10f
 set num_threads=1
 let tc = 390.625e-9
 let t_lead = 160*tc
-let t_turn = 400*tc
-let t_end = 640*tc
-let t_sq = 642*tc
-tran 5n 251.5625u
+let t_turn = 340*tc
+let t_end = 520*tc
+let t_sq = 522*tc
+tran 5n 204.6875u
 let half = v(vdd)[0]/2
 meas tran v_up   find v(inp_s) when v(q)=$&half rise=1 from=$&t_lead
 meas tran v_down find v(inp_s) when v(q)=$&half fall=1 from=$&t_turn

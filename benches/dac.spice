@@ -143,7 +143,11 @@ set compliance_sink = "$&shift"
 * Each edge is compared with an ideal step at the 50% point of the window input,
 * so the charge includes the switches' feedthrough and the control path's delay.
 alter ven2 dc = 0
-tran 0.1n 1u
+* A 0.5 ns step ceiling takes a third of the CPU time of the 0.1 ns that tstep
+* implies. The window-edge charge is a small difference of two integrals and
+* moves by up to 0.4 fC between ceilings of 0.1 and 1 ns (flat extraction,
+* typical); the currents do not move.
+tran 0.1n 1u 0 0.5n
 let i_src_on = 0
 let q_src_rise = 1
 let q_src_fall = 1

@@ -28,8 +28,10 @@ fscv whole channel, fine range, DC input at DAC code zero
 * in the next step (cmp_flips); 20 ns steps keep it in its state. KLU leaves
 * the time steps as they are and cuts the time per step by about a seventh.
 * With the DAC's extraction KLU found a singular matrix at a device's body
-* node; 1e15 Ohm on every node cures it and leaks 1 fA at X.
-.options klu rshunt=1e15
+* node; 1e15 Ohm on every node cures it and leaks 1 fA at X. reltol = 2e-3
+* cuts a run by about an eighth and moves no corrected frame code by more
+* than 0.02 LSB against the default 1e-3.
+.options klu rshunt=1e15 reltol=2e-3
 .tran 50n {tend} 0 20n
 
 * fine range, window on at code_ox, no triangle; a background of code x 80 nA
@@ -63,18 +65,21 @@ vp_nfm p_nfm 0 {nfrm}
 set num_threads=1
 * XSPICE sets trtol to 1, and it stays there: with xtrtol = 7 the comparator's
 * latch flipped inside one time step and fine frames read their sign wrong.
-save vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida p_nfm we vcm vrail1#branch vrail2#branch clk xchan.cmp xchan.xafe.out xchan.xafe.plate xchan.xafe.vth
+save vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida p_nfm we vcm vrail1#branch vrail2#branch clk xchan.cmp xchan.xafe.out xchan.xafe.plate xchan.xafe.vth xel.s_we vtri p_cint p_cx p_cdl
 run
 
-* frame codes are decoded by tools/frames.tcl from this table
-set wr_singlescale
-set wr_vecnames
-wrdata frames.txt vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida p_nfm
-
-* comparator decisions are checked by tools/decisions.tcl from this table
+* frame codes and the charge state at the frame boundaries are decoded by
+* tools/frames.tcl from this table. xdl is the double layer less the
+* triangle, which stays constant once the electrode has settled.
 let cmp = v(xchan.cmp)
 let inp = v(xchan.xafe.plate)
 let vth = v(xchan.xafe.vth)
+let xdl = v(we) - v(xel.s_we) - v(vtri)
+set wr_singlescale
+set wr_vecnames
+wrdata frames.txt vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida p_nfm inp vth we xdl p_cint p_cx p_cdl
+
+* comparator decisions are checked by tools/decisions.tcl from this table
 wrdata decisions.txt vdd_s p_t0 clk cmp inp vth
 
 let tclk = 390.625e-9

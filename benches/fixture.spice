@@ -27,7 +27,8 @@ rclk  clk_s clk 100
 vrst  rst_n 0 pwl(0 {vdd} 1n {vdd} 2n 0 {trst} 0 {trst+1n} {vdd})
 
 * electrode, setpoint vcm - vtri through 1 kOhm, test current into WE
-xel   we re ce fscv_electrode
+.param cdl = 2.5n
+xel   we re ce fscv_electrode cdl={cdl}
 eset  vset_s 0 vcm vtri 1
 rset  vset_s vset 1k noisy=0
 iin   0 we {iin}
@@ -35,5 +36,13 @@ iin   0 we {iin}
 xchan vdd vdd3 vss we re ce vset vcm iref clk rst_n coarse win_ox win_red
 +     cox4 cox3 cox2 cox1 cox0 crd4 crd3 crd2 crd1 crd0
 +     valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 hold fscv_channel
+
+* capacitances that hold the charge state, for tools/frames.tcl: Cint is four
+* 49.85 um MIM units of fscv_int and X carries eight more, at this corner's
+* capacitance per area and perimeter
+.param cunit = {49.85*49.85*camimc + 4*49.85*cpmimc}
+vp_cint p_cint 0 {4*cunit}
+vp_cx   p_cx   0 {8*cunit}
+vp_cdl  p_cdl  0 {cdl}
 
 .ic v(we)={7*vdd/9} v(xchan.xafe.plate)={vdd/2} v(xchan.xafe.out)={vdd/2}

@@ -10,7 +10,10 @@ fscv whole channel, supply ripple on vdd or vdd3 during a fine conversion
 .param rail   = 2
 .param coarse = 0
 .param tclk   = 390.625n
-.param trst   = {128*tclk}
+* The hold before release settles the initial state only; the late hold of
+* the first frame settles the background. 128 cycles here read the same
+* corrected frames within 0.15 LSB.
+.param trst   = {32*tclk}
 .param ida    = 0
 .param lsb    = {80n/512}
 .param fs     = {40n}
@@ -29,8 +32,10 @@ fscv whole channel, supply ripple on vdd or vdd3 during a fine conversion
 * in the next step (cmp_flips); 20 ns steps keep it in its state. KLU leaves
 * the time steps as they are and cuts the time per step by about a seventh.
 * With the DAC's extraction KLU found a singular matrix at a device's body
-* node; 1e15 Ohm on every node cures it and leaks 1 fA at X.
-.options klu rshunt=1e15
+* node; 1e15 Ohm on every node cures it and leaks 1 fA at X. reltol = 2e-3
+* cuts a run by about an eighth and moves no corrected frame code by more
+* than 0.02 LSB against the default 1e-3.
+.options klu rshunt=1e15 reltol=2e-3
 .tran 50n {tend} 0 20n
 
 * fine range, no triangle, code 13 on the array of the rail under test
@@ -61,18 +66,21 @@ vp_ida p_ida 0 {ida}
 set num_threads=1
 * XSPICE sets trtol to 1, and it stays there: with xtrtol = 7 the comparator's
 * latch flipped inside one time step and fine frames read their sign wrong.
-save vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida we vcm vrail1#branch vrail2#branch clk xchan.cmp xchan.xafe.out xchan.xafe.plate xchan.xafe.vth
+save vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida we vcm vrail1#branch vrail2#branch clk xchan.cmp xchan.xafe.out xchan.xafe.plate xchan.xafe.vth xel.s_we vtri p_cint p_cx p_cdl
 run
 
-* frame codes are decoded by tools/frames.tcl from this table
-set wr_singlescale
-set wr_vecnames
-wrdata frames.txt vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida
-
-* comparator decisions are checked by tools/decisions.tcl from this table
+* frame codes and the charge state at the frame boundaries are decoded by
+* tools/frames.tcl from this table. xdl is the double layer less the
+* triangle, which stays constant once the electrode has settled.
 let cmp = v(xchan.cmp)
 let inp = v(xchan.xafe.plate)
 let vth = v(xchan.xafe.vth)
+let xdl = v(we) - v(xel.s_we) - v(vtri)
+set wr_singlescale
+set wr_vecnames
+wrdata frames.txt vdd_s hold valid ovr d8 d7 d6 d5 d4 d3 d2 d1 d0 p_t0 p_nfr p_lsb p_fs p_iin p_ida inp vth we xdl p_cint p_cx p_cdl
+
+* comparator decisions are checked by tools/decisions.tcl from this table
 wrdata decisions.txt vdd_s p_t0 clk cmp inp vth
 
 let tclk = 390.625e-9

@@ -179,3 +179,51 @@ Figures of the rows are in README section 2 and in signoff/pending.
      - blocks noise_fine
      - A pseudo-resistor filter on the unit gate lines met the row but was withdrawn, because ngspice could not find its operating point in 2 of 30 mismatch samples (note 18). The bank's mirrors are now degenerated with 0.2 V across poly resistors and the DAC sink reference has its own PMOS pair on vdd3 (note 22): 109.7 to 128.1 pA at the three corners.
      - row noise_fine; noise prints each block's share at 1 kHz, kit resistors included
+
+4 Cases from the review of the corners and layout
+=================================================
+
+The corners and layout landing was read for its cost and for the quantiser's
+share of its figures, and six repairs were named. The table gives each with
+its severity, the fix as built or the reason for none, and the bench, row or
+test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix as built
+     - coverage
+   * - RW1
+     - CI took 340 CPU minutes (297 in CI 6a329c8), so a machine of 2 cores would not finish it within 120 minutes.
+     - nothing lands on a small machine
+     - reltol = 2e-3 in the channel decks, a 32-cycle hold before the release in the scan and ripple decks, a 0.5 ns step ceiling in the DAC bench's transient and a shorter sweep in the comparator bench (note 29). One inverter a DAC control bit saved 2.5 % and was not drawn. The discarded frame stays, because valid must stay low for the first frame after a hold.
+     - README section 6 gives CI's wall and CPU time; the changed runs agree with the tight runs of note 28 within 0.15 LSB corrected and count the same decisions and flips
+   * - RW2
+     - A figure read as the difference of two frames moved by up to 2 LSB with the charge state, so a setting or a netlist change could not be judged by its codes.
+     - settings and margins judged on the quantiser
+     - tools/frames.tcl prints each frame's charge state and corrected code. The state counts the double layer and X's own capacitance besides Cint, because at large inputs the double layer held up to 3.4 LSB at a boundary (note 27).
+     - tests/test_frames.tcl; own rows main_corrected and supply_ripple_corrected at every corner; the corrected figures on steady inputs in note 27
+   * - RW3
+     - Only the fine scan had been shown converged.
+     - a figure's numerical error unknown
+     - The fine scan at typical, dc_fine at +35 nA and the ripple run on vdd at fast_hot were run again with a 10 ns step ceiling and reltol = 2e-4.
+     - note 28, with the command of each run
+   * - RW4
+     - README and the notes called main_typical and supply_ripple met with no margin.
+     - margin stated wrong
+     - README section 2 gives the quantisation of a two-frame difference and the corrected figure beside each digital one.
+     - README section 2; the datasheet will carry the same with the model
+   * - RW5
+     - doc/design_notes.rst had grown to 1640 lines of settings studies and superseded tables.
+     - the notes no longer read as notes
+     - One short note a failure with its cause, fix and run, one line an attempt.
+     - line count of doc/design_notes.rst
+   * - RW6
+     - The DAC occupies 0.194 mm2, four times a whole channel of the published readout.
+     - area of an implantable channel
+     - No repair now. Eight-high stacks of W=1.6 L=20 units hold the noise row; four-high stacks would cost about 14 pA of it by a scaling estimate.
+     - none; the next drawn blocks are judged against it

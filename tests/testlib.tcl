@@ -21,7 +21,8 @@ proc figure {output name} {
 
 proc check {name condition} {
     global passed failed misses
-    if {[uplevel 1 [list expr $condition]]} {
+    # a condition that cannot be evaluated (an empty figure) is a miss
+    if {![catch {uplevel 1 [list expr $condition]} ok] && $ok} {
         incr passed
     } else {
         incr failed

@@ -60,6 +60,24 @@ proc value_at {table name t} {
 }
 
 # sign and magnitude word from the bridged output bits
+# value of a column at time t, linearly interpolated
+proc sample_at {table name t} {
+    set index [column $table $name]
+    set time  [column $table time]
+    set previous {}
+    foreach row [lindex $table 1] {
+        set tr [lindex $row $time]
+        if {$tr >= $t} {
+            if {$previous eq "" || $tr == [lindex $previous $time]} { return [lindex $row $index] }
+            set ta [lindex $previous $time]
+            set va [lindex $previous $index]
+            return [expr {$va + ([lindex $row $index] - $va)*($t - $ta)/($tr - $ta)}]
+        }
+        set previous $row
+    }
+    fail "time $t is past the end of the run"
+}
+
 proc word_at {table t} {
     set vdd [first $table vdd_s]
     set magnitude 0
@@ -103,6 +121,43 @@ proc check_release {table} {
     fail "hold never released"
 }
 
+# charge state at the end of frame k in LSB, read 1 ns before the boundary
+# against the end of the first frame
+proc residue {table k} {
+    global tclk
+    set nfr  [first $table p_nfr]
+    set t1   [expr {[first $table p_t0] + $nfr*$tclk - 1e-9}]
+    set tb   [expr {[first $table p_t0] + $k*$nfr*$tclk - 1e-9}]
+    set q    [expr {[first $table p_lsb]*$nfr*$tclk}]
+    set cint [first $table p_cint]
+    set cx   [first $table p_cx]
+    set cdl  [first $table p_cdl]
+    if {$q <= 0 || $cint <= 0 || $cx < 0 || $cdl < 0} { fail "capacitances or LSB out of range" }
+    set held   [expr {$cint*([sample_at $table inp $tb] - [sample_at $table vth $t1])}]
+    set parked [expr {($cint + $cx)*([sample_at $table we $tb] - [sample_at $table we $t1])
+                      + $cdl*([sample_at $table xdl $tb] - [sample_at $table xdl $t1])}]
+    return [expr {($held - $parked)/$q}]
+}
+
+# corrected codes of frames 2 to count, after printing each frame's state
+proc corrected {table codes} {
+    set states {}
+    set result {}
+    set k 0
+    foreach code $codes {
+        incr k
+        set state [residue $table $k]
+        say res_f$k $state
+        if {$k > 1} {
+            set value [expr {$code - ($state - [lindex $states end])}]
+            say corr_f$k $value
+            lappend result $value
+        }
+        lappend states $state
+    }
+    return $result
+}
+
 proc codes {table count} {
     set result {}
     for {set k 1} {$k <= $count} {incr k} { lappend result [word_at $table [frame_time $table $k]] }
@@ -133,7 +188,8 @@ proc figures {mode table} {
         dc {
             set count [expr {[has_column $table p_nfm] ? int([first $table p_nfm]) : 2}]
             if {$count != 2 && $count != 3} { fail "p_nfm is $count, expected 2 or 3" }
-            lassign [codes $table $count] code_f1 code_f2 code_f3
+            set codes [codes $table $count]
+            lassign $codes code_f1 code_f2 code_f3
             set ideal [expr {[first $table p_iin]/$lsb}]
             say code_f1 $code_f1
             say code_f2 $code_f2
@@ -141,6 +197,9 @@ proc figures {mode table} {
                 say code_f3 $code_f3
                 say release_err_lsb [expr {abs($code_f2 - $code_f3)}]
             }
+            lassign [corrected $table $codes] corr_f2 corr_f3
+            say abs_err_corr_lsb [expr {abs($corr_f2 - $ideal)}]
+            if {$count == 3} { say release_err_corr_lsb [expr {abs($corr_f2 - $corr_f3)}] }
             say valid_first  [level_at $table valid [frame_time $table 1]]
             say valid_second [level_at $table valid [frame_time $table 2]]
             say ovr_seen [ovr_seen $table $count]
@@ -153,7 +212,11 @@ proc figures {mode table} {
             say code_f1 $code_f1
             say code_f2 $code_f2
             say ovr_seen [ovr_seen $table 2]
+            say abs_err_lsb [expr {abs($code_f2 - $ideal)}]
             say abs_err_pct_fs [expr {100.0*abs($code_f2 - $ideal)*$lsb/$fs}]
+            set corr_f2 [corrected $table [list $code_f1 $code_f2]]
+            say abs_err_corr_lsb [expr {abs($corr_f2 - $ideal)}]
+            say abs_err_corr_pct_fs [expr {100.0*abs($corr_f2 - $ideal)*$lsb/$fs}]
         }
         scan {
             lassign [codes $table 3] code_f1 code_f2 code_f3
@@ -168,6 +231,9 @@ proc figures {mode table} {
             say da_read_na    [expr {-1e9*($code_f3 - $code_f2)*$lsb}]
             say da_err_lsb $error
             say da_err_pct_fs [expr {100.0*$error*$lsb/$fs}]
+            lassign [corrected $table [list $code_f1 $code_f2 $code_f3]] corr_f2 corr_f3
+            say da_code_corr [expr {$corr_f3 - $corr_f2}]
+            say da_err_corr_lsb [expr {abs(($corr_f3 - $corr_f2) - $expected)}]
         }
         ripple {
             lassign [codes $table 3] code_f1 code_f2 code_f3
@@ -176,6 +242,8 @@ proc figures {mode table} {
             say code_f3 $code_f3
             if {[ovr_seen $table 3]} { fail "ovr in a frame of the ripple run" }
             say shift_lsb [expr {abs($code_f3 - $code_f2)}]
+            lassign [corrected $table [list $code_f1 $code_f2 $code_f3]] corr_f2 corr_f3
+            say shift_corr_lsb [expr {abs($corr_f3 - $corr_f2)}]
         }
         default { fail "unknown mode $mode" }
     }

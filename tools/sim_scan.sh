@@ -6,8 +6,8 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 corner=${1:-typical}
 
-echo "fine scan at $corner: one ngspice run of about 1700 clock cycles with the transistors"
-echo "and the logic, which takes 12 to 20 minutes on one core"
+echo "fine scan at $corner: one ngspice run of about 1570 clock cycles with the transistors"
+echo "and the logic, which takes 10 to 15 minutes on one core"
 start=$(date +%s)
 # signoff sim exits non-zero when a row is missed, so only missing figures fail
 output=$(signoff sim signoff/fscv.toml scan --corner "$corner" --at coarse=0 --at window=0 2>&1)
@@ -22,4 +22,5 @@ if [ -z "$applied" ] || [ -z "$read_back" ]; then
   echo "sim_scan: no dopamine figures in the run's output" >&2
   exit 1
 fi
-echo "dopamine step: applied $applied nA, read back $read_back nA ($(( ($(date +%s) - start) / 60 )) minutes)"
+corrected=$(echo "$figures" | grep -oE "da_code_corr=[-0-9.eE+]+" | cut -d= -f2)
+echo "dopamine step: applied $applied nA, read back $read_back nA, $corrected LSB with the charge state counted ($(( ($(date +%s) - start) / 60 )) minutes)"

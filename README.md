@@ -41,39 +41,50 @@ The blocks are listed in the table below.
 The table gives each row of the specification with its figure. Every row of
 fscv simulates the DAC on its drawn layout (Magic's extraction with its
 fingers merged, section 3) and the other four blocks on their schematics.
-"CI 6a329c8" is `.ci/run` on a clean clone of commit 6a329c8 (section 6);
-its figures are those of `signoff run`, which repeats the `signoff sim` runs
-exactly. A figure marked pending is not met and is listed in signoff/pending.
+"run R" is `signoff run signoff/fscv.toml` on the working tree that became
+commit NEXT, outside CI, and "CI NEXT" is `.ci/run` on a clean clone of it
+(section 6). A figure marked pending is not met and is listed in
+signoff/pending.
 
-| row | limit | value | corner | source | run |
-|---|---|---|---|---|---|
-| dc_fine_error | 2 LSB | 1 LSB (worst of -35, -10, +10, +35 nA) | typical | schematic, DAC extracted | CI 6a329c8 |
-| transfer_error | 3 % of full scale | 2.97 % worst (coarse at +0.9, fast_hot), fine 0.63 to 1.02 % | all three | schematic, DAC extracted | CI 6a329c8 |
-| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.022, 0.019 LSB (30 mismatch samples) | typical | DAC extracted | CI 6a329c8 |
-| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.038 %, 0.050 % | all three | DAC extracted | CI 6a329c8 |
-| dac_dnl_source_layout (own, fscv_dac.toml) | 0.5 LSB | 0.0005 LSB worst, no mismatch | all three | DAC extracted (flat) | CI 6a329c8 |
-| noise_fine | 150 pA | 118.4, 109.7, 128.1 pA (typical, slow_cold, fast_hot); a .noise estimate of a clocked circuit | all three | schematic, DAC extracted | CI 6a329c8 |
-| supply_ripple | 2 LSB | vdd: 1, 0, 2 LSB; vdd3: 1, 1, 0 LSB (typical, slow_cold, fast_hot); 0.24 to 0.74 LSB with the residue counted | all three | schematic, DAC extracted | CI 6a329c8 |
-| integrator_phase_margin | 60 deg | 65.8 deg worst, both loops and the comparator on transistors | slow_cold | schematic | CI 6a329c8 |
-| counter_amp_phase_margin | 55 deg | 60.5 deg worst | fast_hot | schematic | CI 6a329c8 |
-| main_typical | 2 LSB | fine 0 LSB (-32 for -32, -31.43 with the residue counted), coarse 1.57 LSB (-36.06 for -36.57) | typical | schematic, DAC extracted | CI 6a329c8 |
-| main_corners | 3 % of full scale | 1.23 % worst | all three | schematic, DAC extracted | CI 6a329c8 |
-| supply_current | 90 uA | 79.0 uA | typical | schematic, DAC extracted | CI 6a329c8 |
+A frame's code is exact up to the change of the charge state at X across
+the frame, so a single frame's code is off by up to about 1 LSB, and a
+difference of two frames (the scan's step, the ripple shift) by up to about
+2 LSB. Each channel run therefore also prints every frame's charge state
+and its corrected code (design notes, note 27). The corrected figure is
+given beside the digital one, and own rows hold the corrected step and
+shift within 1 LSB.
 
-The rows read as the difference of two frames (main_typical,
-scan_reduction_window, supply_ripple) carry up to about 2 LSB of the
-quantiser's own error, because the integrator's residue at a frame boundary
-spans about 1.2 LSB. Read with that residue (Cint's plate less Vth just
-before each frame boundary, design notes, note 26) the same runs of CI
-6a329c8 give 0.04 to 0.74 LSB for the scan steps and the ripple shifts, so
-most of each digital figure is the quantiser's; this reading has no row yet.
+| row | limit | value | corrected | corner | source | run |
+|---|---|---|---|---|---|---|
+| dc_fine_error | 2 LSB | 1 LSB (worst of -35, -10, +10, +35 nA) | 0.18 LSB | typical | schematic, DAC extracted | run R |
+| transfer_error | 3 % of full scale | 2.97 % worst (coarse at +0.9, slow_cold and fast_hot), fine 0.63 to 1.02 % | 0.08 % (0.21 LSB) worst | all three | schematic, DAC extracted | run R |
+| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.022, 0.019 LSB (30 mismatch samples) | | typical | DAC extracted | run R |
+| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.038 %, 0.050 % | | all three | DAC extracted | run R |
+| dac_dnl_source_layout (own, fscv_dac.toml) | 0.5 LSB | 0.0005 LSB worst, no mismatch | | all three | DAC extracted (flat) | run R |
+| noise_fine | 150 pA | 118.4, 109.7, 128.1 pA (typical, slow_cold, fast_hot); a .noise estimate of a clocked circuit | | all three | schematic, DAC extracted | run R |
+| supply_ripple | 2 LSB | vdd: 2, 0, 0 LSB; vdd3: 1, 1, 2 LSB (typical, slow_cold, fast_hot) | vdd: 0.06, 0.31, 0.27 LSB; vdd3: 0.29, 0.12, 0.52 LSB | all three | schematic, DAC extracted | run R |
+| integrator_phase_margin | 60 deg | 65.8 deg worst, both loops and the comparator on transistors | | slow_cold | schematic | run R |
+| counter_amp_phase_margin | 55 deg | 60.5 deg worst | | fast_hot | schematic | run R |
+| main_typical | 2 LSB | fine 1 LSB (-31 for -32), coarse 1.43 LSB (-38 for -36.57) | fine 0.12 LSB, coarse 0.17 LSB | typical | schematic, DAC extracted | run R |
+| main_corners | 3 % of full scale | 1.23 % worst (coarse, fast_hot) | 0.17 LSB worst of both ranges | all three | schematic, DAC extracted | run R |
+| supply_current | 90 uA | 79.0 uA | | typical | schematic, DAC extracted | run R |
+
+On steady inputs the corrected code is steadier than the digital one at
+every corner. Over the 12 transfer runs (+-0.9 of full scale, both ranges,
+three corners) the digital code is 0.8 to 3.8 LSB from the input and the
+corrected code 0.005 to 0.21 LSB. Most of the digital error is the first
+frame that is read after the discarded one, in which the double layer still
+gives up some 3 LSB (note 27). At code 31 the first and second valid frames
+differ by 0 or 1 LSB and their corrected codes by 0.003 to 0.009 LSB at the
+three corners. The near-full-scale runs at +-0.98 saturate (ovr), so their
+corrected codes are not readings.
+
 Own rows that are met include every count of wrong comparator decisions
-and flips in the channel runs, 0 at every corner since the comparator
-senses Cint's plate (note 26), the largest X - VCM after the release in
-the scans (0.39 to 0.57 mV), the release at code 31 (0 to 1 LSB at the three
-corners), the comparator in the channel's conditions (0 wrong decisions at
-5 mV and above, kick on inp 2.1 mV worst, Vth drift 0.52 mV), its
-hysteresis (0.30 to 0.35 mV) and the de-integration ratios under 30
+and flips in the channel runs (0 at every corner), the largest X - VCM after
+the release in the scans (0.37 to 0.54 mV), the release at code 31 (0 to 1
+LSB at the three corners), the comparator in the channel's conditions (0
+wrong decisions at 5 mV and above, kick on inp 2.1 mV worst, Vth drift 0.52
+mV), its hysteresis (0.30 to 0.35 mV) and the de-integration ratios under 30
 mismatch samples (sink -0.18 to +0.10 %, source -0.59 to +0.57 %). Pending
 with their figures: the comparator's offset under mismatch (3.125 mV worst
 of 30 against 3 mV), hold_x_error (4.4 to 5.6 mV) and int_gm_x at fast_hot
@@ -104,7 +115,7 @@ Two commands do all the set-up on a machine with the tools below.
 
 | command | what it does |
 |---|---|
-| `make sim`  | builds the logic and runs one fine-range scan at the typical corner (12 to 20 minutes on one core, said before it starts; 12.4 minutes at commit 675ccc0), then prints the dopamine step applied and read back in nA |
+| `make sim`  | builds the logic and runs one fine-range scan at the typical corner (10 to 15 minutes on one core, said before it starts), then prints the dopamine step applied and read back in nA and the corrected step in LSB |
 | `make test` | what CI runs: builds the logic, runs the own tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
 The project needs ngspice 45 with d_cosim and the Icarus library, Icarus
@@ -124,7 +135,7 @@ doc/fscv_dac_layout.png with the klayout module of $PYTHON_EXE.
 | rtl/     | conversion control |
 | layout/  | Magic Tcl script of the DAC |
 | benches/ | ngspice decks, one measured quantity each, and the electrode and channel fixtures |
-| tools/   | frame decoder, comparator decision checks (channel runs and cmp_channel) and noise breakdown (Tcl) used by the decks, the finger merge of the DAC's extraction, the mult check, the crossings script, the fine-scan script of `make sim` and the layout plot |
+| tools/   | frame decoder (codes, charge state and corrected codes), comparator decision checks (channel runs and cmp_channel) and noise breakdown (Tcl) used by the decks, the finger merge of the DAC's extraction, the mult check, the crossings script, the fine-scan script of `make sim` and the layout plot |
 | tests/   | tests of the tools (known-answer inputs written into build/tests at run time, fixed inputs in tests/cases/) and the planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/     | design notes, design review table |
