@@ -70,12 +70,13 @@ proc polycontact {x y} {
 # Unit arrays
 # ------------------------------------------------------------------------------
 
-# Every unit is one vertical stripe: eight L=20 gates in series on a 1.6 um
+# Every unit is one vertical stripe: nstack L=20 gates in series on a 1.6 um
 # diffusion, then the W=4 L=1 cascode. A unit spans the whole array height, so a
 # gradient along y is common to all units and the centroid is only a matter of x.
 set pitch   5.0
 set band    0.7
 set lmir    20.0
+set nstack  4
 set units   {ref 25 0 2 1 4 2 8 3 16 4 32}
 set groups  {ref 0 1 2 3 4}
 
@@ -119,7 +120,7 @@ proc centroid_order {} {
 # in an nwell on vdd3) or n (sink, thin oxide, in the substrate on vss).
 # Returns the top channel's tracks by group, the x extent and the top edge.
 proc draw_array {kind x0 y0} {
-    global pitch band lmir groups
+    global pitch band lmir groups nstack
     if {$kind eq "p"} {
         set diff mvpdiff; set cont mvpdiffc
         set tap mvnsubdiff; set tapc mvnsubdiffcont
@@ -133,7 +134,7 @@ proc draw_array {kind x0 y0} {
     set xr [expr {$x0 + ($count + 1) * $pitch}]
     set first [expr {$x0 + $pitch}]
     set last  [expr {$x0 + $count * $pitch}]
-    set y8    [expr {$y0 + 8 * ($band + $lmir)}]
+    set y8    [expr {$y0 + $nstack * ($band + $lmir)}]
     set ytop  [expr {$y8 + 2.9}]
 
     # top channel, one track a group for the cascode drains
@@ -151,8 +152,8 @@ proc draw_array {kind x0 y0} {
         rect $diff [expr {$c - 2.0}] [expr {$y8 + 0.4}] [expr {$c + 2.0}] [expr {$y8 + 2.9}]
         contact $c [expr {$y0 + [band_y 0]}] 1.3 $diff $cont
         set gi [lsearch $groups $name]
-        for {set k 1} {$k <= 8} {incr k} {
-            set yc [expr {$k < 8 ? $y0 + [band_y $k] : $y8 + 0.8}]
+        for {set k 1} {$k <= $nstack} {incr k} {
+            set yc [expr {$k < $nstack ? $y0 + [band_y $k] : $y8 + 0.8}]
             contact $c $yc 1.3 $diff $cont
             set yt [expr {$y0 + [lindex [gate_span $k] 1] - 1.5 - $gi}]
             m1v $c $yc $yt
@@ -165,7 +166,7 @@ proc draw_array {kind x0 y0} {
     }
 
     # mirror and cascode gates, contacted at both ends
-    for {set k 1} {$k <= 8} {incr k} {
+    for {set k 1} {$k <= $nstack} {incr k} {
         lassign [gate_span $k] g0 g1
         rect poly [expr {$first - 3.3}] [expr {$y0 + $g0}] [expr {$last + 3.3}] [expr {$y0 + $g1}]
         polycontact [expr {$first - 3.0}] [expr {$y0 + ($g0 + $g1) / 2}]
@@ -181,7 +182,7 @@ proc draw_array {kind x0 y0} {
     }
 
     # group tracks over the gates, inside the row
-    for {set k 1} {$k <= 8} {incr k} {
+    for {set k 1} {$k <= $nstack} {incr k} {
         for {set gi 0} {$gi < [llength $groups]} {incr gi} {
             set yt [expr {$y0 + [lindex [gate_span $k] 1] - 1.5 - $gi}]
             m2h $yt [expr {$first - 0.5}] [expr {$last + 0.5}]
@@ -196,12 +197,12 @@ proc draw_array {kind x0 y0} {
     # dummy stripes, every terminal on the supply
     foreach {c out} [list $xl -1 $xr 1] {
         rect $diff [expr {$c - 0.8}] $y0 [expr {$c + 0.8}] [expr {$y8 + $band}]
-        for {set k 0} {$k <= 8} {incr k} {
+        for {set k 0} {$k <= $nstack} {incr k} {
             contact $c [expr {$y0 + [band_y $k]}] 1.3 $diff $cont
         }
-        m1v $c [expr {$y0 + [band_y 0]}] [expr {$y0 + [band_y 8]}]
+        m1v $c [expr {$y0 + [band_y 0]}] [expr {$y0 + [band_y $nstack]}]
         set xp [expr {$c + $out * 3.0}]
-        for {set k 1} {$k <= 8} {incr k} {
+        for {set k 1} {$k <= $nstack} {incr k} {
             lassign [gate_span $k] g0 g1
             if {$out < 0} {
                 rect poly [expr {$c - 3.3}] [expr {$y0 + $g0}] [expr {$c + 1.1}] [expr {$y0 + $g1}]
@@ -210,7 +211,7 @@ proc draw_array {kind x0 y0} {
             }
             polycontact $xp [expr {$y0 + ($g0 + $g1) / 2}]
         }
-        m1v $xp [expr {$y0 + [band_y 0]}] [expr {$y0 + [lindex [gate_span 8] 0] + $lmir / 2}]
+        m1v $xp [expr {$y0 + [band_y 0]}] [expr {$y0 + [lindex [gate_span $nstack] 0] + $lmir / 2}]
     }
 
     # supply rail on the sources, with the body tap below it
@@ -229,7 +230,7 @@ proc draw_array {kind x0 y0} {
     at [expr {($xl + $xr) / 2}] $ytop_tap
     sky130::draw_contact [expr {$xr - $xl + 6.0}] 0.17 0.085 0.08 0.17 $tap $tapc locali horz
     for {set x [expr {$xl - $pitch / 2}]} {$x < $xr + $pitch} {set x [expr {$x + $pitch}]} {
-        for {set k 1} {$k <= 7} {incr k} {
+        for {set k 1} {$k < $nstack} {incr k} {
             set yk [expr {$y0 + [band_y $k]}]
             rect $tap [expr {$x - 0.4}] [expr {$yk - 0.17}] [expr {$x + 0.4}] [expr {$yk + 0.17}]
             at $x $yk
@@ -248,15 +249,13 @@ proc draw_array {kind x0 y0} {
 }
 
 # ------------------------------------------------------------------------------
-# Control slices: input buffer, level shifter and steering pair
+# Control slices: input inverter, level shifter and steering pair
 # ------------------------------------------------------------------------------
 
 # device table: name kind w l
 set devices {
     n1   {nfet_01v8      0.5  0.15}
-    n2   {nfet_01v8      0.5  0.15}
     p1   {pfet_01v8      1    0.15}
-    p2   {pfet_01v8      1    0.15}
     pn   {nfet_g5v0d10v5 2    0.5}
     pnb  {nfet_g5v0d10v5 2    0.5}
     lp   {pfet_g5v0d10v5 0.42 2}
@@ -295,10 +294,8 @@ proc device_pins {kind w l} {
 # the rest are local to the slice.
 set source_slice {
     n1   1.5   vss  c    in  vss
-    n2   4.0   vss  t    c   vss
     p1   7.0   vdd  c    in  vdd
-    p2   9.1   vdd  t    c   vdd
-    pn   13.5  vss  hb   t   vss
+    pn   13.5  vss  hb   in  vss
     pnb  17.0  vss  h    c   vss
     lp   23.0  vdd3 hb   h   vdd3
     lpb  27.58 vdd3 h    hb  vdd3
@@ -306,18 +303,16 @@ set source_slice {
     swp  34.49 common dump h vdd3
 }
 set source_width 43.0
-set source_cross {c t h hb}
+set source_cross {c h hb}
 
 set sink_slice {
     n1   1.5   vss  c    in  vss
-    n2   4.0   vss  t    c   vss
     p1   7.0   vdd  c    in  vdd
-    p2   9.1   vdd  t    c   vdd
-    swn  12.5  common a  t   vss
+    swn  12.5  common a  in  vss
     swn  15.0  common dump c vss
 }
 set sink_width 21.0
-set sink_cross {c t}
+set sink_cross {c}
 
 # Draws one slice at x0 over a channel whose global tracks are in globals.
 # bind maps the slice's own names to the cell's nets. Returns the upper

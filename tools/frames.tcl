@@ -59,7 +59,6 @@ proc value_at {table name t} {
     fail "time $t is past the end of the run"
 }
 
-# sign and magnitude word from the bridged output bits
 # value of a column at time t, linearly interpolated
 proc sample_at {table name t} {
     set index [column $table $name]
@@ -78,6 +77,7 @@ proc sample_at {table name t} {
     fail "time $t is past the end of the run"
 }
 
+# sign and magnitude word from the bridged output bits
 proc word_at {table t} {
     set vdd [first $table vdd_s]
     set magnitude 0
