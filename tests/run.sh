@@ -29,6 +29,7 @@ step decisions   tclsh tests/test_decisions.tcl
 step mult        tclsh tests/test_mult.tcl
 step cmp_levels  tclsh tests/test_cmp_levels.tcl
 step merge_fingers tclsh tests/test_merge_fingers.tcl
+step reset       tclsh tests/test_reset.tcl
 
 # sign-off, whole, on every configuration
 for config in signoff/*.toml; do

@@ -68,6 +68,7 @@ shift within 1 LSB.
 | main_typical | 2 LSB | fine 1 LSB (-31 for -32), coarse 1.43 LSB (-38 for -36.57) | fine 0.12 LSB, coarse 0.17 LSB | typical | schematic, DAC extracted | run R |
 | main_corners | 3 % of full scale | 1.23 % worst (coarse, fast_hot) | 0.17 LSB worst of both ranges | all three | schematic, DAC extracted | run R |
 | supply_current | 90 uA | 79.0 uA | | typical | schematic, DAC extracted | run R |
+| logic_reset_unknown, logic_reset_checked | 0 unknown, 1 or more read | 0 unknown of 156 output bits read | | typical | RTL, Icarus | `signoff sim signoff/fscv.toml reset` |
 
 On steady inputs the corrected code is steadier than the digital one at
 every corner. Over the 12 transfer runs (+-0.9 of full scale, both ranges,
@@ -89,6 +90,16 @@ mismatch samples (sink -0.18 to +0.10 %, source -0.59 to +0.57 %). Pending
 with their figures: the comparator's offset under mismatch (3.125 mV worst
 of 30 against 3 mV), hold_x_error (4.4 to 5.6 mV) and int_gm_x at fast_hot
 (0.548 mS).
+
+The reset test of the conversion logic runs in Icarus (tools/reset_test.sh
+with the testbench tests/reset/fscv_ctrl_reset_tb.sv). Two copies of
+rtl/fscv_ctrl.sv are reset together, one with host values on its inputs and
+one with every data input unknown (cmp included), as after power-up. Each
+copy's 26 output bits are read with rst_n asserted before any clock edge,
+after four clock edges in reset, and after the synchroniser has released,
+before the first frame boundary. Every bit must be 0 or 1. The planted fault
+tests/faults/ctrl_valid_not_reset.patch leaves valid out of the reset branch
+and is caught by logic_reset_unknown with 6 unknown bits.
 
 ## 3 DAC layout
 
@@ -136,8 +147,8 @@ doc/fscv_dac_layout.png with the klayout module of $PYTHON_EXE.
 | rtl/     | conversion control |
 | layout/  | Magic Tcl script of the DAC |
 | benches/ | ngspice decks, one measured quantity each, and the electrode and channel fixtures |
-| tools/   | frame decoder (codes, charge state and corrected codes), comparator decision checks (channel runs and cmp_channel) and noise breakdown (Tcl) used by the decks, the finger merge of the DAC's extraction, the mult check, the crossings script, the fine-scan script of `make sim` and the layout plot |
-| tests/   | tests of the tools (known-answer inputs written into build/tests at run time, fixed inputs in tests/cases/) and the planted faults in tests/faults/ |
+| tools/   | frame decoder (codes, charge state and corrected codes), comparator decision checks (channel runs and cmp_channel) and noise breakdown (Tcl) used by the decks, the finger merge of the DAC's extraction, the mult check, the crossings script, the fine-scan script of `make sim`, the reset test of the conversion logic and the layout plot |
+| tests/   | tests of the tools (known-answer inputs written into build/tests at run time, fixed inputs in tests/cases/), the reset testbench in tests/reset/ and the planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/     | design notes, design review table |
 
