@@ -30,6 +30,7 @@ step mult        tclsh tests/test_mult.tcl
 step cmp_levels  tclsh tests/test_cmp_levels.tcl
 step merge_fingers tclsh tests/test_merge_fingers.tcl
 step reset       tclsh tests/test_reset.tcl
+step flow_reports tclsh tests/test_flow_reports.tcl
 
 # sign-off, whole, on every configuration
 for config in signoff/*.toml; do

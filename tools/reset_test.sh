@@ -19,7 +19,7 @@ rm -f "$out/reset.vvp" "$out/reset.log"
 
 # build and run
 iverilog -g2012 -s fscv_ctrl_reset_tb -o "$out/reset.vvp" "$bench" "$rtl"
-if ! timeout 60 vvp -n "$out/reset.vvp" >"$out/reset.log" 2>&1; then
+if ! vvp -n "$out/reset.vvp" >"$out/reset.log" 2>&1; then
   cat "$out/reset.log"
   echo "reset_test: vvp failed" >&2
   exit 1

@@ -69,6 +69,9 @@ shift within 1 LSB.
 | main_corners | 3 % of full scale | 1.23 % worst (coarse, fast_hot) | 0.17 LSB worst of both ranges | all three | schematic, DAC extracted | run R |
 | supply_current | 90 uA | 79.0 uA | | typical | schematic, DAC extracted | run R |
 | logic_reset_unknown, logic_reset_checked | 0 unknown, 1 or more read | 0 unknown of 156 output bits read | | typical | RTL, Icarus | `signoff sim signoff/fscv.toml reset` |
+| flow_route_violations, flow_antenna_violations | 0 | 0, 0 | | typical | RTL, OpenROAD sky130hd | sim flow |
+| flow_setup_slow, flow_setup_fast | 0 ns | 222.35, 232.48 ns | | ss_n40C_1v40, ff_n40C_1v95 | RTL, OpenROAD sky130hd | sim flow |
+| flow_hold_slow, flow_hold_fast | 0 ns | 1.466, 0.180 ns | | ss_n40C_1v40, ff_n40C_1v95 | RTL, OpenROAD sky130hd | sim flow |
 
 On steady inputs the corrected code is steadier than the digital one at
 every corner. Over the 12 transfer runs (+-0.9 of full scale, both ranges,
@@ -101,6 +104,18 @@ before the first frame boundary. Every bit must be 0 or 1. The planted fault
 tests/faults/ctrl_valid_not_reset.patch leaves valid out of the reset branch
 and is caught by logic_reset_unknown with 6 unknown bits.
 
+The conversion control is taken through the stock OpenROAD-flow-scripts
+flow on sky130hd by tools/flow.sh, with its configuration and constraints in
+flow/. Yosys reads rtl/fscv_ctrl.sv unchanged through its slang frontend, and
+the flow repairs timing at the slow and fast Liberty with a 0.2 ns hold
+margin. The routed block is then timed with the parasitics of the flow's
+extraction, one Liberty at a time, with 5 % early and late derates, the
+390.625 ns clock and 40 % of the period as the largest delay on every input
+and output. "sim flow" in the table is `signoff sim signoff/fscv.toml flow`,
+which runs the script. It gave 182 cells (51 registers) on an 86.6 um square
+die and took 96 s of wall time and 2.0 CPU minutes on 2 cores, while
+another run shared the machine.
+
 ## 3 DAC layout
 
 The DAC is drawn by layout/fscv_dac.tcl on the kit's Magic device generators:
@@ -131,7 +146,8 @@ Two commands do all the set-up on a machine with the tools below.
 | `make test` | what CI runs: builds the logic, runs the own tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
 The project needs ngspice 45 with d_cosim and the Icarus library, Icarus
-Verilog, Magic and Netgen, Tcl, sky130A under PDK_ROOT, and `signoff`, the
+Verilog, Magic and Netgen, Tcl, sky130A under PDK_ROOT, OpenROAD-flow-scripts
+under FLOW_HOME with OpenROAD, Yosys and KLayout, and `signoff`, the
 sign-off command installed on the machine (on PATH, with `signoff help`). Only
 a run whose last line is SIGNOFF PASS is signed off. While rows stay on the
 pending list `signoff run` ends in SIGNOFF OPEN. `make layout` draws the DAC
@@ -145,9 +161,10 @@ doc/fscv_dac_layout.png with the klayout module of $PYTHON_EXE.
 |---|---|
 | cells/   | one SPICE subcircuit a block, and the level above |
 | rtl/     | conversion control |
+| flow/    | OpenROAD flow configuration, constraints and the timing and antenna script of the conversion control |
 | layout/  | Magic Tcl script of the DAC |
 | benches/ | ngspice decks, one measured quantity each, and the electrode and channel fixtures |
-| tools/   | frame decoder (codes, charge state and corrected codes), comparator decision checks (channel runs and cmp_channel) and noise breakdown (Tcl) used by the decks, the finger merge of the DAC's extraction, the mult check, the crossings script, the fine-scan script of `make sim`, the reset test of the conversion logic and the layout plot |
+| tools/   | frame decoder (codes, charge state and corrected codes), comparator decision checks (channel runs and cmp_channel) and noise breakdown (Tcl) used by the decks, the finger merge of the DAC's extraction, the mult check, the crossings script, the fine-scan script of `make sim`, the reset test of the conversion logic, the OpenROAD flow script with its report reader and the layout plot |
 | tests/   | tests of the tools (known-answer inputs written into build/tests at run time, fixed inputs in tests/cases/), the reset testbench in tests/reset/ and the planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/     | design notes, design review table |
