@@ -339,7 +339,7 @@ the schematic unless stated.
     eac5a97). tools/merge_fingers.tcl merges the fingers that share model,
     W, L, gate, bulk and both diffusion nets into one device with m and mult
     equal to their count, and sums the capacitors between the same two nets.
-    That gives the devices of the schematic (206 then, 134 since note 30)
+    That gives the devices of the schematic (206 then, 182 since note 30)
     and all of Magic's
     capacitance in build/extracted/fscv_dac_merged.spice (`make extract`).
     With it the channel's operating point under KLU was not found at
@@ -502,49 +502,64 @@ the schematic unless stated.
 
     - reltol = 2e-3: 12 % less CPU, the same codes.
     - One inverter a control bit in the DAC instead of two (24 devices
-      fewer): 2.5 % less alone; drawn with the shorter stacks of note 30.
+      fewer): 2.5 % less; drawn in note 30.
     - method = gear: 45 % more.
     - reltol = 5e-3: 20 % less, but the codes moved (93 and 115 for 91 and
       118).
     - bypass = 1: the channel read -127 with ovr.
 
-30. A leaner DAC. Every channel run carries the DAC, whose devices only
-    hold their state through a conversion. Its units are now four W=1.6
-    L=20 devices in series (128 um2) instead of eight, and each control line
-    has one inverter, the line itself being the true phase, instead of a
-    two-inverter buffer: 134 devices for 206, 595 extracted capacitors for
-    950, 0.118 mm2 for 0.194 (`make extract`, `signoff run
-    signoff/fscv_dac.toml`: DRC and LVS clean, dac_dnl_source_layout 0.0008
-    LSB, the planted layout fault caught, SIGNOFF PASS). Before drawing,
-    schematic DAC in the noise deck (.noise estimate, input-referred, worst
-    of source and sink, typical / fast_hot / slow_cold): eight-high 118.4 /
-    128.2 / 109.7 pA, four-high W=1.6 125.7 / 132.3 / 114.3, four-high
-    W=0.8 125.5 / 131.2 / 113.1, two-high W=0.42 146.3 / 139.9 / no
-    result (the slow_cold run failed), limit 150. In the coarse transfer at
-    typical, eight runs side by side on the schematic DAC, four-high cost
-    13 % less than eight-high and two-high 20 % less. On the drawn DAC,
-    `signoff sim signoff/fscv.toml transfer --corner typical --at coarse=1
-    --at frac=0.9`, one run after the other on an idle machine: 178 s
-    against 200 s for the eight-high extraction (11 % less), the same codes
-    (91, 118), the corrected second frame 115.14 for 115.14 LSB, no wrong
-    decision or flip. On the drawn DAC the noise bench gives 132.3 pA at
-    fast_hot, and the dac bench's DNL under 30 mismatch samples at typical
-    is 0.072 LSB source and 0.042 sink (0.022 and 0.019 with eight-high
-    units), against 0.5.
+30. A leaner DAC, and vdd3 ripple. Every channel run carries the DAC,
+    whose devices only hold their state through a conversion. Each control
+    line now has one inverter, the line itself being the true phase, instead
+    of a two-inverter buffer: 182 devices for 206 and 835 extracted
+    capacitors for 950 (`make extract`, `signoff run signoff/fscv_dac.toml`:
+    DRC and LVS clean, dac_dnl_source_layout 0.0005 LSB, the planted layout
+    fault caught, SIGNOFF PASS). Shorter unit stacks were drawn and then not
+    kept, because they moved the fine code under the 50 mVpp square on vdd3.
+    `signoff sim signoff/fscv.toml ripple --corner fast_hot --at rail=2`,
+    the runs side by side on one machine:
 
-    - bypass = 1 on the same transfer deck: 24 % less CPU, but codes 86 and
-      120 for 91 and 118, and the corrected frame 1.19 LSB away: not kept.
+    ===================================  ============  ===========  ========
+    units of the source and sink arrays  shift, LSB    corrected    CPU s
+    ===================================  ============  ===========  ========
+    eight W=1.6 L=20 (kept)              1             0.59         454
+    four W=1.6 L=20 (128 um2)            3             0.75         386
+    four W=1.6 with 4.6 pF ib_src-vdd3   3             0.75         386
+    four W=0.8 L=20 (64 um2)             2             0.84         390
+    ===================================  ============  ===========  ========
+
+    The four-high array of W=1.6 had passed DRC, LVS and every DAC row
+    (0.118 mm2, 134 devices, DNL 0.072 LSB source and 0.042 sink under 30
+    mismatch samples, noise 132.3 pA at fast_hot, the coarse transfer at
+    typical with the same codes 91 and 118 and corrected frame 115.14 in 178
+    s against 200 s), and CI b55b09d with it took 205 CPU minutes, but
+    supply_ripple read 3 LSB at fast_hot on vdd3, a met row missed. The
+    shift grows as the unit's gate area falls, and a bypass capacitor from
+    the mirror gate line to vdd3 did not move it, so the path is not the
+    gate line's tracking of vdd3. Before drawing, the noise deck with
+    schematic DAC variants (.noise estimate, input-referred, worst of source
+    and sink, typical / fast_hot / slow_cold) gave eight-high 118.4 / 128.2
+    / 109.7 pA, four-high W=1.6 125.7 / 132.3 / 114.3, four-high W=0.8
+    125.5 / 131.2 / 113.1 and two-high W=0.42 146.3 / 139.9 / no result,
+    against 150.
+
+    - bypass = 1 on the coarse transfer deck at typical: 24 % less CPU, but
+      codes 86 and 120 for 91 and 118, and the corrected frame 1.19 LSB
+      away: not kept.
     - chgtol = 1e-13 and 5e-14: wrong evaluations: not kept.
     - vntol, abstol and itl4: no gain.
     - Two-high units: the noise row's margin falls to 4 pA at typical: not
       kept.
+    - Lumping the extraction's capacitors between two static nets: 160 of
+      835 join such nets, worth about 2 % of a run at the 8 % that all of
+      them cost (an estimate, not run): not made.
     - A valid first frame after a release was not tried: that frame holds
       X for its first quarter by design (section 1), so it needs a change in
       the hold logic and the release rows.
 
-    The machine of this note ran the eight-high transfer deck in 200 s,
-    where the machine of note 29 ran it in 121 s alone, so CPU minutes of
-    the two are not comparable.
+    The machine of this note ran the coarse transfer deck with the old
+    buffers in 200 s alone, where the machine of note 29 ran it in 121 s,
+    so CPU minutes of the two are not comparable.
 
 3 Open problems
 ===============

@@ -78,7 +78,7 @@ yet is listed in signoff/pending with its figure.
    * - DR12
      - Input devices of 1000 um2 give about 190 pA of flicker noise.
      - blocks noise_fine
-     - Integrator inputs of 5000 um2, counter-amplifier inputs of 3000 um2, DAC units of 256 um2, 128 um2 since design note 30 (132 pA at fast_hot).
+     - Integrator inputs of 5000 um2, counter-amplifier inputs of 3000 um2, DAC units of 256 um2 (128 um2 units gave 132 pA at fast_hot but more shift under vdd3 ripple, design note 30).
      - noise bench prints each block's share at 1 kHz
    * - DR13
      - The counter amplifier's output floor is too high for the +1.0 V vertex.
@@ -200,7 +200,7 @@ test that covers it.
    * - RW1
      - CI took 340 CPU minutes (297 in CI 6a329c8), so a machine of 2 cores would not finish it within 120 minutes.
      - nothing lands on a small machine
-     - reltol = 2e-3 in the channel decks, a 32-cycle hold before the release in the scan and ripple decks, a 0.5 ns step ceiling in the DAC bench's transient and a shorter sweep in the comparator bench (note 29). The DAC drawn again with four-high unit stacks and one inverter a control line, 134 devices for 206 (11 % less in the coarse transfer at typical, note 30). The discarded frame stays, because valid must stay low for the first frame after a hold.
+     - reltol = 2e-3 in the channel decks, a 32-cycle hold before the release in the scan and ripple decks, a 0.5 ns step ceiling in the DAC bench's transient and a shorter sweep in the comparator bench (note 29). One inverter a DAC control line instead of two, 182 devices for 206; shorter unit stacks cost 15 % less a run but were not kept for supply ripple (note 30). The discarded frame stays, because valid must stay low for the first frame after a hold.
      - README section 6 gives CI's wall and CPU time; the changed runs agree with the tight runs of note 28 within 0.15 LSB corrected and count the same decisions and flips
    * - RW2
      - A figure read as the difference of two frames moved by up to 2 LSB with the charge state, so a setting or a netlist change could not be judged by its codes.
@@ -225,5 +225,5 @@ test that covers it.
    * - RW6
      - The DAC occupies 0.194 mm2, four times a whole channel of the published readout.
      - area of an implantable channel
-     - Four-high stacks of W=1.6 L=20 units and one inverter a control line: 0.118 mm2, the noise row 132 pA at fast_hot for 128 (design note 30). Two-high stacks were not kept (146 pA at typical).
+     - No repair. Four-high stacks of W=1.6 L=20 units were drawn (0.118 mm2, noise 132 pA at fast_hot for 128) and not kept, because the fine code under vdd3 ripple moved by 0.75 LSB corrected against 0.59 and supply_ripple read 3 LSB at fast_hot (design note 30). Two-high stacks gave 146 pA at typical.
      - none; the next drawn blocks are judged against it

@@ -76,7 +76,7 @@ proc polycontact {x y} {
 set pitch   5.0
 set band    0.7
 set lmir    20.0
-set nstack  4
+set nstack  8
 set units   {ref 25 0 2 1 4 2 8 3 16 4 32}
 set groups  {ref 0 1 2 3 4}
 

@@ -119,20 +119,19 @@ another run shared the machine.
 ## 3 DAC layout
 
 The DAC is drawn by layout/fscv_dac.tcl on the kit's Magic device generators:
-each array is one row of 87 unit stripes (four W=1.6 L=20 devices and the
+each array is one row of 87 unit stripes (eight W=1.6 L=20 devices and the
 cascode) placed common-centroid about the centre unit, with dummy stripes at
 both ends and equal taps in every gap, and the switches, input inverters and
 level shifters of each bit in a slice above its array. `signoff run
 signoff/fscv_dac.toml` passes it: Magic DRC clean, Netgen LVS matching
-cells/fscv_dac.spice (134 devices, 19 ports), 118 110 um2 (456 x 259 um) and
-14.6 pF of extracted wiring capacitance (run of design note 30, SIGNOFF
+cells/fscv_dac.spice (182 devices, 19 ports), 193 624 um2 (456 x 425 um) and
+27.7 pF of extracted wiring capacitance (run of design note 30, SIGNOFF
 PASS). The planted fault tests/faults/dac_layout_msb_unit_on_bit3.patch is
 caught by its DNL row. Every row of signoff/fscv.toml simulates the drawn
-DAC. `make extract` takes Magic's flat extraction from `signoff extract` (958
-fingers) and merges its parallel fingers with tools/merge_fingers.tcl into
-the 134 devices of the schematic, with m and mult and every wiring capacitor
-(design notes, note 24). Until design note 30 the units were eight devices
-high and the DAC took 0.194 mm2 with 206 devices.
+DAC. `make extract` takes Magic's flat extraction from `signoff extract`
+(1670 fingers) and merges its parallel fingers with tools/merge_fingers.tcl
+into the 182 devices of the schematic, with m and mult and every wiring
+capacitor (design notes, note 24).
 
 ![DAC layout](doc/fscv_dac_layout.png)
 
