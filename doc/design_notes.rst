@@ -425,7 +425,8 @@ the schematic unless stated.
     corrected shift of the ripple runs within 1 LSB.
 
     On steady inputs the corrected code is steadier than the digital one at
-    every corner (run R of README section 2). The table gives the distance
+    every corner (run R, `signoff run signoff/fscv.toml` on the working
+    tree of commit 4ded7b7, outside CI). The table gives the distance
     from the input over the four transfer runs of each corner (and the four
     dc_fine runs at typical), and the difference of the two valid frames at
     code 31, in LSB:
@@ -490,7 +491,7 @@ the schematic unless stated.
     window-edge charge within 0.4 fC), and the comparator bench sweeps
     +-4.5 mV instead of +-6 mV at the same 50 uV a cycle, at reltol = 3e-5
     instead of 1e-5 (the same offsets within 25 uV and hysteresis within one
-    50 uV step). run R of README section 2 took 261 CPU minutes for fscv
+    50 uV step). Run R (note 27) took 261 CPU minutes for fscv
     (38 minutes of wall time) and `signoff run signoff/fscv_dac.toml` 12 CPU
     minutes (SIGNOFF PASS). CPU times of different hours are not comparable
     here: the noise and stability benches, which did not change, took 36 to
@@ -557,15 +558,19 @@ the schematic unless stated.
       X for its first quarter by design (section 1), so it needs a change in
       the hold logic and the release rows.
 
-    The machine of this note ran the coarse transfer deck with the old
-    buffers in 200 s alone, where the machine of note 29 ran it in 121 s,
-    so CPU minutes of the two are not comparable.
+    CI 5b7b381, with eight-high units and the inverters, took 206 CPU
+    minutes and 31 minutes of wall time, and read the vdd3 ripple at
+    fast_hot as 1 LSB (0.59 corrected). CI b55b09d, with four-high units,
+    took 205 CPU minutes while other runs shared the machine. The machine
+    of this note ran the coarse transfer deck with the old buffers in 200 s
+    alone, where the machine of note 29 ran it in 121 s, so CPU minutes of
+    the two are not comparable.
 
 3 Open problems
 ===============
 
-The rows below are unmet in the whole run of note 29. Each is listed in
-signoff/pending with its figure.
+The rows below are unmet in CI 5b7b381. Each is listed in signoff/pending
+with its figure.
 
 - The comparator's offset under mismatch reaches 3.125 mV in 1 of 30
   samples (limit 3 mV) after three attempts (note 15).
@@ -582,4 +587,10 @@ transfer_error is met at its limit, 2.97 % at coarse +0.9 at slow_cold and
 fast_hot. The frame read is the first after the discarded one, and the
 double layer gives up some 3.4 LSB in it (note 27), while the corrected code
 is within 0.11 LSB of the input. A circuit change that moves such a code by
-one will miss the row.
+one will miss the row, as supply_ripple on vdd3 was missed by the shorter
+DAC stacks of note 30.
+
+CI takes 206 CPU minutes, under 240 but over the 180 that a machine of 2
+cores needs. The model's transistor conversions at three corners will add
+to it. The discarded first frame is the largest cost left (a third to a
+half of each channel run).

@@ -41,9 +41,9 @@ The blocks are listed in the table below.
 The table gives each row of the specification with its figure. Every row of
 fscv simulates the DAC on its drawn layout (Magic's extraction with its
 fingers merged, section 3) and the other four blocks on their schematics.
-"run R" is `signoff run signoff/fscv.toml` on the working tree that became
-commit NEXT, outside CI, and "CI NEXT" is `.ci/run` on a clean clone of it
-(section 6). A figure marked pending is not met and is listed in
+"CI 5b7b381" is `.ci/run` on a clean clone of commit 5b7b381 (section 6),
+and the figures are read from its build/signoff/fscv/spec/values.csv and
+the run folders' logs. A figure marked pending is not met and is listed in
 signoff/pending.
 
 A frame's code is exact up to the change of the charge state at X across
@@ -56,22 +56,22 @@ shift within 1 LSB.
 
 | row | limit | value | corrected | corner | source | run |
 |---|---|---|---|---|---|---|
-| dc_fine_error | 2 LSB | 1 LSB (worst of -35, -10, +10, +35 nA) | 0.18 LSB | typical | schematic, DAC extracted | run R |
-| transfer_error | 3 % of full scale | 2.97 % worst (coarse at +0.9, slow_cold and fast_hot), fine 0.63 to 1.02 % | 0.08 % (0.21 LSB) worst | all three | schematic, DAC extracted | run R |
-| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.022, 0.019 LSB (30 mismatch samples) | | typical | DAC extracted | run R |
-| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.038 %, 0.050 % | | all three | DAC extracted | run R |
-| dac_dnl_source_layout (own, fscv_dac.toml) | 0.5 LSB | 0.0005 LSB worst, no mismatch | | all three | DAC extracted (flat) | run R |
-| noise_fine | 150 pA | 118.4, 109.7, 128.1 pA (typical, slow_cold, fast_hot); a .noise estimate of a clocked circuit | | all three | schematic, DAC extracted | run R |
-| supply_ripple | 2 LSB | vdd: 2, 0, 0 LSB; vdd3: 1, 1, 2 LSB (typical, slow_cold, fast_hot) | vdd: 0.06, 0.31, 0.27 LSB; vdd3: 0.29, 0.12, 0.52 LSB | all three | schematic, DAC extracted | run R |
-| integrator_phase_margin | 60 deg | 65.8 deg worst, both loops and the comparator on transistors | | slow_cold | schematic | run R |
-| counter_amp_phase_margin | 55 deg | 60.5 deg worst | | fast_hot | schematic | run R |
-| main_typical | 2 LSB | fine 1 LSB (-31 for -32), coarse 1.43 LSB (-38 for -36.57) | fine 0.12 LSB, coarse 0.17 LSB | typical | schematic, DAC extracted | run R |
-| main_corners | 3 % of full scale | 1.23 % worst (coarse, fast_hot) | 0.17 LSB worst of both ranges | all three | schematic, DAC extracted | run R |
-| supply_current | 90 uA | 79.0 uA | | typical | schematic, DAC extracted | run R |
-| logic_reset_unknown, logic_reset_checked | 0 unknown, 1 or more read | 0 unknown of 156 output bits read | | typical | RTL, Icarus | `signoff sim signoff/fscv.toml reset` |
-| flow_route_violations, flow_antenna_violations | 0 | 0, 0 | | typical | RTL, OpenROAD sky130hd | sim flow |
-| flow_setup_slow, flow_setup_fast | 0 ns | 222.35, 232.48 ns | | ss_n40C_1v40, ff_n40C_1v95 | RTL, OpenROAD sky130hd | sim flow |
-| flow_hold_slow, flow_hold_fast | 0 ns | 1.466, 0.180 ns | | ss_n40C_1v40, ff_n40C_1v95 | RTL, OpenROAD sky130hd | sim flow |
+| dc_fine_error | 2 LSB | 1 LSB (worst of -35, -10, +10, +35 nA) | 0.18 LSB | typical | schematic, DAC extracted | CI 5b7b381 |
+| transfer_error | 3 % of full scale | 2.97 % worst (coarse at +0.9, slow_cold and fast_hot), fine 0.63 to 1.02 % | 0.08 % (0.21 LSB) worst | all three | schematic, DAC extracted | CI 5b7b381 |
+| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.030, 0.029 LSB (30 mismatch samples) | | typical | DAC extracted | CI 5b7b381 |
+| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.038 %, 0.050 % | | all three | DAC extracted | CI 5b7b381 |
+| dac_dnl_source_layout (own, fscv_dac.toml) | 0.5 LSB | 0.0005 LSB worst, no mismatch | | all three | DAC extracted (flat) | CI 5b7b381 |
+| noise_fine | 150 pA | 118.4, 109.7, 128.1 pA (typical, slow_cold, fast_hot); a .noise estimate of a clocked circuit | | all three | schematic, DAC extracted | CI 5b7b381 |
+| supply_ripple | 2 LSB | vdd: 2, 0, 1 LSB; vdd3: 1, 1, 1 LSB (typical, slow_cold, fast_hot) | vdd: 0.11, 0.26, 0.15 LSB; vdd3: 0.21, 0.12, 0.59 LSB | all three | schematic, DAC extracted | CI 5b7b381 |
+| integrator_phase_margin | 60 deg | 65.8 deg worst, both loops and the comparator on transistors | | slow_cold | schematic | CI 5b7b381 |
+| counter_amp_phase_margin | 55 deg | 60.5 deg worst | | fast_hot | schematic | CI 5b7b381 |
+| main_typical | 2 LSB | fine 1 LSB (-31 for -32), coarse 1.43 LSB (-38 for -36.57) | fine 0.12 LSB, coarse 0.17 LSB | typical | schematic, DAC extracted | CI 5b7b381 |
+| main_corners | 3 % of full scale | 1.23 % worst (coarse, fast_hot) | 0.17 LSB worst of both ranges | all three | schematic, DAC extracted | CI 5b7b381 |
+| supply_current | 90 uA | 79.0 uA | | typical | schematic, DAC extracted | CI 5b7b381 |
+| logic_reset_unknown, logic_reset_checked | 0 unknown, 1 or more read | 0 unknown of 156 output bits read | | typical | RTL, Icarus | CI 5b7b381 |
+| flow_route_violations, flow_antenna_violations | 0 | 0, 0 | | typical | RTL, OpenROAD sky130hd | CI 5b7b381 |
+| flow_setup_slow, flow_setup_fast | 0 ns | 222.35, 232.48 ns | | ss_n40C_1v40, ff_n40C_1v95 | RTL, OpenROAD sky130hd | CI 5b7b381 |
+| flow_hold_slow, flow_hold_fast | 0 ns | 1.466, 0.180 ns | | ss_n40C_1v40, ff_n40C_1v95 | RTL, OpenROAD sky130hd | CI 5b7b381 |
 
 On steady inputs the corrected code is steadier than the digital one at
 every corner. Over the 12 transfer runs (+-0.9 of full scale, both ranges,
@@ -79,7 +79,7 @@ three corners) the digital code is 0.8 to 3.8 LSB from the input and the
 corrected code 0.005 to 0.21 LSB. Most of the digital error is the first
 frame that is read after the discarded one, in which the double layer still
 gives up some 3 LSB (note 27). At code 31 the first and second valid frames
-differ by 0 or 1 LSB and their corrected codes by 0.003 to 0.009 LSB at the
+differ by 0 or 1 LSB and their corrected codes by 0.002 to 0.007 LSB at the
 three corners. The near-full-scale runs at +-0.98 saturate (ovr), so their
 corrected codes are not readings.
 
@@ -102,7 +102,10 @@ copy's 26 output bits are read with rst_n asserted before any clock edge,
 after four clock edges in reset, and after the synchroniser has released,
 before the first frame boundary. Every bit must be 0 or 1. The planted fault
 tests/faults/ctrl_valid_not_reset.patch leaves valid out of the reset branch
-and is caught by logic_reset_unknown with 6 unknown bits.
+and is caught by logic_reset_unknown with 6 unknown bits (signoff's fault
+check in CI 5b7b381). The logic loads coarse, win_ox and win_red at the
+first frame boundary, three clock edges after rst_n rises, so the host must
+drive them before it releases reset.
 
 The conversion control is taken through the stock OpenROAD-flow-scripts
 flow on sky130hd by tools/flow.sh, with its configuration and constraints in
@@ -111,9 +114,10 @@ the flow repairs timing at the slow and fast Liberty with a 0.2 ns hold
 margin. The routed block is then timed with the parasitics of the flow's
 extraction, one Liberty at a time, with 5 % early and late derates, the
 390.625 ns clock and 40 % of the period as the largest delay on every input
-and output. "sim flow" in the table is `signoff sim signoff/fscv.toml flow`,
-which runs the script. It gave 182 cells (51 registers) on an 86.6 um square
-die and took 96 s of wall time and 2.0 CPU minutes on 2 cores, while
+and output. The bench flow of signoff/fscv.toml runs the script, and the
+table gives its figures in CI 5b7b381. Run by hand (`signoff sim
+signoff/fscv.toml flow`) it gave 182 cells (51 registers) on an 86.6 um
+square die and took 96 s of wall time and 2.0 CPU minutes on 2 cores, while
 another run shared the machine.
 
 ## 3 DAC layout
@@ -171,12 +175,14 @@ doc/fscv_dac_layout.png with the klayout module of $PYTHON_EXE.
 ## 6 Continuous integration
 
 `.ci/run` installs what it needs, builds the logic, draws and extracts the
-DAC and runs `make test`. The last run, on a clean clone of commit 6a329c8
-with nothing else running on the machine, took 48 minutes of wall time on
-8 cores and 297 CPU minutes (user time of `.ci/run`), most of it in the 34
+DAC and runs `make test`. The last run, on a clean clone of commit 5b7b381
+with nothing else running on the machine, took 31 minutes of wall time on 8
+cores and 206 CPU minutes (user time of `.ci/run`), most of it in the 34
 channel transients of `signoff run`. It ended in SIGNOFF OPEN for fscv, with
-every failing row on the pending list, SIGNOFF PASS for fscv_dac, and
-"11 passed, 0 failed". The CPU time is over the 180 minutes at which a
-machine of 2 cores would finish within 120 minutes, at the simulator
-settings that keep their codes (design notes, note 19). The commit after
-6a329c8 changes README.md only.
+every failing row on the pending list, SIGNOFF PASS for fscv_dac, and "13
+passed, 0 failed". CI 6a329c8 had taken 48 minutes and 297 CPU minutes on a
+machine that ran the same coarse transfer deck about 1.6 times faster
+alone, so the two are not comparable (design notes, note 30). The CPU time
+is under 240 minutes but over the 180 at which a machine of 2 cores would
+finish within 120 minutes. The commit after 5b7b381 changes README.md and
+the design notes only.
