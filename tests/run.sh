@@ -31,6 +31,8 @@ step cmp_levels  tclsh tests/test_cmp_levels.tcl
 step merge_fingers tclsh tests/test_merge_fingers.tcl
 step reset       tclsh tests/test_reset.tcl
 step flow_reports tclsh tests/test_flow_reports.tcl
+step model       tclsh tests/test_model.tcl
+step model_bench tclsh tests/test_model_bench.tcl
 
 # sign-off, whole, on every configuration
 for config in signoff/*.toml; do

@@ -139,7 +139,83 @@ capacitor (design notes, note 24).
 
 ![DAC layout](doc/fscv_dac_layout.png)
 
-## 4 Use
+## 4 Real-number model
+
+model/fscv_model.sv is a real-number model of the channel for Icarus
+Verilog (-g2012). It holds the electrode, the integrator, the comparator, the
+de-integration references and the per-bit currents of both DAC arrays, and it
+instances rtl/fscv_ctrl.sv unchanged as its controller. Every parameter is
+read at time zero from the file named by the plusarg +model_params=PATH, one
+"name value" line each, and a missing, unknown, repeated or garbled parameter
+stops the run with an error.
+
+The model advances by backward-Euler steps of at most 6.1 ns, and once more at
+every clock edge and input change. Its equations are the following.
+
+- The current into X is iin plus the idle current, plus the source array's
+  zero-code current and the current of each bit set in src_b while phi_s1 is
+  high, the same for the sink array with snk_b and phi_s2, and the fine or
+  coarse de-integration current while ref_src_on or ref_snk_on is high.
+- The electrode is C_dl in series with Rs to the solution, which the counter
+  amplifier holds at VCM.
+- X carries its own capacitance C_x, the electrode current and Gm·(X − VCM)
+  into the integrator.
+- While converting, the plate moves with X less Gm·(X − VCM)/Cint, and stops
+  at the output swing limits, where Cint loads X.
+- In hold the plate sits at Vth, the follower carries Gm·(X − VCM) straight
+  to X, and Cint loads X.
+- The comparator decides at the falling clock edge, high when the plate less
+  Vth exceeds its offset by half the hysteresis in the direction away from its
+  last decision, and fscv_ctrl reads it at the next rising edge.
+
+The ports are listed in the table below.
+
+| port | direction | function |
+|---|---|---|
+| clk, rst_n, coarse, win_ox, win_red | in | as the channel's pins (section 1) |
+| code_ox[4:0], code_red[4:0] | in | subtraction codes |
+| iin | in, real | electrode current into X in A (background plus residual), set by the testbench |
+| dout[8:0], valid, ovr | out | output word, as the channel's pins |
+| hold, ref_src_on, ref_snk_on, phi_s1, phi_s2, src_b[4:0], snk_b[4:0] | out | fscv_ctrl's controls of the analog blocks |
+| cmp | out | comparator decision |
+| x_v, plate_v | out, real | X − VCM and Cint's plate, in V |
+| STEP_NS | parameter | longest time step, 6.103515625 ns by default |
+
+The model bench (`tclsh tools/model_bench.tcl`, the bench model of
+signoff/fscv.toml) sets the parameters from block simulations at its corner
+through signoff's header and netlist. benches/model/blocks.spice holds X at
+the bias block's VCM and reads the idle current, each DAC bit of both arrays
+with the bias block's references, the four de-integration currents and Gm at
+X (out held at Vth, X stepped 1 mV either side of VCM). Cint and the
+capacitance at X follow from fscv_int's MIM instances at the corner's
+capacitance per area and perimeter, and the comparator's offset and
+hysteresis come from benches/cmp.spice without mismatch. C_dl (2.5 nF) and Rs
+(5 kOhm) are those of the electrode fixture, and the swing limits (0.3 V and
+vdd − 0.2 V) are the integrator's targets and are not simulated. The bench
+then converts in the model (benches/model/conversion_tb.sv) and on
+transistors (benches/model/conversion.spice, with the DAC extracted), fine
+range, 20 nA of residual, both windows on with code_ox 21 and code_red 10
+and 880 nA drawn from WE, so that the static error of five different bits
+lands in the codes. Each run holds for 32 cycles and converts three frames,
+the first of which is discarded. code_diff_lsb is the larger difference of
+frames 2 and 3.
+
+The figures of the model row are given in the table below.
+
+| row | limit | model codes (frames 1, 2, 3) | transistor codes | code_diff_lsb | corner | source | run |
+|---|---|---|---|---|---|---|---|
+| model_agreement | 2 LSB | 87, 115, 116 | 85, 117, 115 | 2 LSB (frame 2) | typical | model against schematic, DAC extracted | `signoff sim signoff/fscv.toml model --corner typical` |
+
+Both runs read about 12 LSB below the residual, because the sink array's bits
+run about 0.2 % high on the bias block's references. The residue-corrected
+transistor codes of frames 2 and 3 are 115.67 and 115.50, so most of the
+difference is the charge carried across the frame boundaries. The run took
+8.0 CPU s for the block deck, 24.7 for the comparator deck, 368 for the
+transistor conversion and 3.5 s of wall time for the model. The row sits on
+its limit at typical, and the slow_cold and fast_hot corners have not been
+run yet.
+
+## 5 Use
 
 Two commands do all the set-up on a machine with the tools below.
 
@@ -158,21 +234,22 @@ into build/gds/, `make extract` writes its extraction with merged fingers into
 build/extracted/ (the channel runs need it), and `make layout-png` redraws
 doc/fscv_dac_layout.png with the klayout module of $PYTHON_EXE.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/   | one SPICE subcircuit a block, and the level above |
 | rtl/     | conversion control |
+| model/   | real-number model of the channel |
 | flow/    | OpenROAD flow configuration, constraints and the timing and antenna script of the conversion control |
 | layout/  | Magic Tcl script of the DAC |
-| benches/ | ngspice decks, one measured quantity each, and the electrode and channel fixtures |
-| tools/   | frame decoder (codes, charge state and corrected codes), comparator decision checks (channel runs and cmp_channel) and noise breakdown (Tcl) used by the decks, the finger merge of the DAC's extraction, the mult check, the crossings script, the fine-scan script of `make sim`, the reset test of the conversion logic, the OpenROAD flow script with its report reader and the layout plot |
+| benches/ | ngspice decks, one measured quantity each, and the electrode and channel fixtures; benches/model/ holds the decks and testbench of the model bench |
+| tools/   | frame decoder (codes, charge state and corrected codes), comparator decision checks (channel runs and cmp_channel) and noise breakdown (Tcl) used by the decks, the finger merge of the DAC's extraction, the mult check, the crossings script, the fine-scan script of `make sim`, the reset test of the conversion logic, the OpenROAD flow script with its report reader, the model bench and the layout plot |
 | tests/   | tests of the tools (known-answer inputs written into build/tests at run time, fixed inputs in tests/cases/), the reset testbench in tests/reset/ and the planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/     | design notes, design review table |
 
-## 6 Continuous integration
+## 7 Continuous integration
 
 `.ci/run` installs what it needs, builds the logic, draws and extracts the
 DAC and runs `make test`. The last run, on a clean clone of commit 5b7b381
