@@ -252,8 +252,9 @@ proc run_model {parameters} {
 }
 
 # ------------------------------------------------------------------ main
-proc main {} {
-    global env root conversion
+# Block runs at the bench's corner, and the model's parameter file from them
+proc corner_parameters {path} {
+    global env root
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists env($name)]} { fail "$name is not set" }
     }
@@ -263,7 +264,6 @@ proc main {} {
     close $spiceinit
     cd $directory
 
-    # blocks at this corner
     capacitor_file $env(SIGNOFF_NETLIST) [file join $directory capacitors.spice]
     set text [run_ngspice blocks [file join $root benches model blocks.spice]]
     set blocks [read_figures $text {
@@ -275,11 +275,18 @@ proc main {} {
     set text [run_ngspice comparator [file join $root benches cmp.spice]]
     set comparator [read_figures $text {offset_mv hyst_mv}]
 
-    # model
     set parameters [model_parameters $blocks $comparator]
-    set path [file join $directory model_params.txt]
     write_parameters $path $parameters
     dict for {name value} $parameters { say param_$name $value }
+}
+
+proc main {} {
+    global env root conversion
+    set path [file join $env(SIGNOFF_DIR) model_params.txt]
+    corner_parameters $path
+    set directory $env(SIGNOFF_DIR)
+
+    # model
     set model [read_figures [run_model $path] [model_keys $conversion(frames)]]
 
     # transistors
@@ -306,6 +313,14 @@ proc model_keys {frames} {
     return $keys
 }
 
+# "--parameters PATH" stops after the parameter file, for the benches that
+# run the model alone
 if {[info exists argv0] && [file tail $argv0] eq "model_bench.tcl"} {
-    main
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "--parameters"} {
+        corner_parameters [file normalize [lindex $argv 1]]
+    } elseif {[llength $argv] == 0} {
+        main
+    } else {
+        fail "usage: tclsh tools/model_bench.tcl ?--parameters PATH?"
+    }
 }
