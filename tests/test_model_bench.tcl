@@ -36,6 +36,10 @@ switch -- $mode {
         lassign $arguments model transistor frames
         puts "code_diff_lsb = [code_difference $model $transistor $frames]"
     }
+    corrected {
+        lassign $arguments model transistor frames
+        puts "code_diff_corr_lsb = [corrected_difference $model $transistor $frames]"
+    }
 }
 }]
 close $handle
@@ -116,5 +120,22 @@ lassign [run_tool $driver compare $model {code_f1 60 valid_f1 0 code_f2 x valid_
 check "garbled code fails"      {$status != 0}
 lassign [run_tool $driver compare $model $model 1] status output
 check "no valid frame fails"    {$status != 0}
+
+# Corrected codes: code less the change of the charge state. Model 115 + 0.6
+# = 115.6 and 116 - 0.3 = 115.7, transistor 117 - 1.3 = 115.7 and
+# 115 + 0.5 = 115.5, so 0.1 in frame 2 and 0.2 in frame 3; the codes alone
+# differ by 2.
+set model      {code_f1 87 res_f1 0.7 code_f2 115 res_f2 0.1 code_f3 116 res_f3 0.4}
+set transistor {code_f1 85 res_f1 -0.1 code_f2 117 res_f2 1.2 code_f3 115 res_f3 0.7}
+lassign [run_tool $driver corrected $model $transistor 3] status output
+check "corrected worst frame 3" {$status == 0 && abs([figure $output code_diff_corr_lsb] - 0.2) < 1e-9}
+lassign [run_tool $driver corrected $transistor $model 3] status output
+check "corrected swapped"       {$status == 0 && abs([figure $output code_diff_corr_lsb] - 0.2) < 1e-9}
+check "corrected values"        {abs([figure $output corr_model_f2] - 115.7) < 1e-9 && abs([figure $output corr_transistor_f2] - 115.6) < 1e-9}
+set transistor {code_f1 85 res_f1 -0.1 code_f2 117 res_f2 -1.2 code_f3 115 res_f3 0.7}
+lassign [run_tool $driver corrected $model $transistor 3] status output
+check "corrected sign of state" {$status == 0 && abs([figure $output code_diff_corr_lsb] - 2.6) < 1e-9}
+lassign [run_tool $driver corrected $model {code_f1 85 code_f2 117 res_f2 1.2 code_f3 115 res_f3 0.7} 3] status output
+check "missing state fails"     {$status != 0}
 
 report test_model_bench

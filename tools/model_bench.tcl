@@ -192,6 +192,7 @@ proc transistor_frames {table frames} {
     for {set k 1} {$k <= $frames} {incr k} {
         dict set result code_f$k [lindex $codes [expr {$k - 1}]]
         dict set result valid_f$k [reader eval "level_at \$table valid \[frame_time \$table $k\]"]
+        dict set result res_f$k [reader eval "residue \$table $k"]
     }
     dict set result ovr_seen [reader eval "ovr_seen \$table $frames"]
     dict set result residual [reader eval {first $table p_iin}]
@@ -305,11 +306,33 @@ proc main {} {
         say code_transistor_f$k [dict get $transistor code_f$k]
     }
     say code_diff_lsb [code_difference $model $transistor $conversion(frames)]
+    say code_diff_corr_lsb [corrected_difference $model $transistor $conversion(frames)]
+}
+
+# Largest difference of the codes corrected by the change of the charge state
+# across each frame, which takes out the quantisation at the boundaries
+proc corrected_difference {model transistor frames} {
+    set worst -1
+    for {set k 2} {$k <= $frames} {incr k} {
+        set j [expr {$k - 1}]
+        foreach run {model transistor} {
+            set figures [set $run]
+            foreach key [list res_f$j res_f$k] {
+                if {![dict exists $figures $key]} { fail "$run has no $key" }
+            }
+            set corr($run) [expr {[dict get $figures code_f$k] - ([dict get $figures res_f$k] - [dict get $figures res_f$j])}]
+            say corr_${run}_f$k $corr($run)
+        }
+        set difference [expr {abs($corr(model) - $corr(transistor))}]
+        if {$difference > $worst} { set worst $difference }
+    }
+    if {$worst < 0} { fail "no valid frame to compare" }
+    return $worst
 }
 
 proc model_keys {frames} {
     set keys {}
-    for {set k 1} {$k <= $frames} {incr k} { lappend keys code_f$k valid_f$k ovr_f$k }
+    for {set k 1} {$k <= $frames} {incr k} { lappend keys code_f$k valid_f$k ovr_f$k res_f$k }
     return $keys
 }
 

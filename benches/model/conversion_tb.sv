@@ -69,13 +69,25 @@ module conversion_tb;
 
   // ---------------------------------------------------------------- frames
   // frame k is read half a clock after its closing boundary
+  // The charge state is read 1 ns before each boundary, as tools/frames.tcl
+  // reads it on the transistors: the charge on Cint's plate less the change
+  // of the charge parked at X and on the double layer since the end of frame 1.
   initial begin : read_frames
-    real start;
+    real start, lsb, x_first, layer_first, held, parked;
     int  length, magnitude;
     length = range ? 256 : 512;
+    lsb    = range ? 350e-9/256 : 80e-9/512;
     start  = (hold_cycles + 2.5)*TCLK;
     for (int k = 1; k <= frames; k++) begin
-      #(start + (k*length + 0.5)*TCLK - $realtime);
+      #(start + k*length*TCLK - 1 - $realtime);
+      if (k == 1) begin
+        x_first     = dut.x;
+        layer_first = dut.x - dut.s;
+      end
+      held   = dut.c_int*dut.plate;
+      parked = (dut.c_int + dut.c_x)*(dut.x - x_first) + dut.c_dl*(dut.x - dut.s - layer_first);
+      $display("res_f%0d = %.6f", k, (held - parked)/(lsb*length*TCLK*1e-9));
+      #(0.5*TCLK + 1);
       magnitude = dout[7:0];
       $display("code_f%0d = %0d", k, dout[8] ? magnitude : -magnitude);
       $display("valid_f%0d = %0d", k, valid);
