@@ -33,6 +33,7 @@ step reset       tclsh tests/test_reset.tcl
 step flow_reports tclsh tests/test_flow_reports.tcl
 step model       tclsh tests/test_model.tcl
 step model_bench tclsh tests/test_model_bench.tcl
+step logic_bench tclsh tests/test_logic_bench.tcl
 
 # sign-off, whole, on every configuration
 for config in signoff/*.toml; do
