@@ -566,6 +566,35 @@ the schematic unless stated.
     alone, where the machine of note 29 ran it in 121 s, so CPU minutes of
     the two are not comparable.
 
+31. Model against transistors. The model bench compares the model's codes
+    with one three-frame transistor conversion at each corner (fine range,
+    20 nA of residual, code_ox 21 and code_red 10 both on). The first cut
+    read 2 LSB at typical, on the row's limit, and the question was whether
+    the model misses a physical effect. The model now prints its charge
+    state at each boundary as tools/frames.tcl reads it on the transistors
+    (Cint's plate less the change of the charge at X and on the double
+    layer), and the bench prints both corrected codes. In
+    `signoff sim signoff/fscv.toml model --corner C` at commit af4b12a the
+    digital codes differ by 2, 0 and 1 LSB at typical, slow_cold and
+    fast_hot, and the corrected codes by 0.09, 0.17 and 0.03 LSB (model
+    against schematic, DAC extracted). So the model carries the channel's
+    charge, and the digital difference is the quantisation of note 27. The
+    row keeps the digital codes, which is what the specification compares.
+    Each corner costs about 35 CPU s of block runs, 3 s of model and 370 to
+    440 CPU s of transistor conversion.
+
+32. A range change in the middle of a frame. The logic bench found, in a
+    draft case, that fscv_bias switches the de-integration reference as
+    soon as the coarse pin moves, while fscv_ctrl takes the new range at
+    the next frame boundary. A change made before a frame's last cycle
+    therefore de-integrates the rest of the frame with the other reference
+    and counts it in the old range, and the frame is still read as valid
+    (fine -30 nA read -93 in the model). The host must change coarse in the
+    last cycle of a frame, and the logic bench does so. The fix is a range
+    output registered in fscv_ctrl that drives the bias block, which changes
+    the channel's netlist and is not built (signoff/pending,
+    range_change_mid_frame).
+
 3 Open problems
 ===============
 
