@@ -5,7 +5,7 @@ CONFIG  := signoff/fscv.toml
 VVP     := build/rtl/fscv_ctrl.vvp
 CORNER  ?= typical
 
-.PHONY: all rtl sim test signoff layout extract layout-png clean
+.PHONY: all rtl sim test signoff layout extract layout-png datasheet readme-check clean
 
 all: rtl
 
@@ -51,6 +51,20 @@ extract:
 # picture of the DAC layout for the documents
 layout-png: layout
 	$(PYTHON_EXE) tools/plot_layout.py $(DAC_GDS) doc/fscv_dac_layout.png
+
+# datasheet and its curves from a sign-off run, which must be named
+# (make datasheet RUN_DIR=... RUN="CI 1234abc"), and README's results table
+# checked against the same run
+RUN_DIR ?= build/signoff
+RUN     ?=
+
+datasheet:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN='CI 1234abc'"; exit 1; }
+	python3 tools/datasheet.py --run-dir $(RUN_DIR) --run "$(RUN)" --out doc
+
+readme-check:
+	@test -n "$(RUN)" || { echo "name the run: make readme-check RUN='CI 1234abc'"; exit 1; }
+	python3 tools/datasheet.py --run-dir $(RUN_DIR) --run "$(RUN)" --check-readme README.md
 
 clean:
 	rm -rf build
