@@ -34,6 +34,8 @@ step flow_reports tclsh tests/test_flow_reports.tcl
 step model       tclsh tests/test_model.tcl
 step model_bench tclsh tests/test_model_bench.tcl
 step logic_bench tclsh tests/test_logic_bench.tcl
+step trim        python3 tests/test_trim.py
+step snr         python3 tests/test_snr.py
 step datasheet   python3 tests/test_datasheet.py
 
 # sign-off, whole, on every configuration

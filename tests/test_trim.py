@@ -80,8 +80,9 @@ class KnownAnswers(unittest.TestCase):
         self.assertEqual((results["ox"].code, results["red"].code), (14, 9))
         self.assertEqual(results["ox"].residual_na, -115*0.15625)
         self.assertEqual(results["red"].residual_na, -69*0.15625)
-        self.assertEqual((results["ox"].steps, results["red"].steps), (15, 10))
-        self.assertEqual([code for window, code in model.calls if window == "ox"], list(range(15)))
+        self.assertEqual([code for window, code in model.calls if window == "ox"], [16, 8, 12, 14, 15])
+        self.assertEqual([code for window, code in model.calls if window == "red"], [16, 8, 12, 10, 9])
+        self.assertEqual((results["ox"].steps, results["red"].steps), (5, 5))
 
     # ox 0.71 uA: code 9 gives 707.2 nA, -18 LSB; red -1.13 uA: code 14 gives 1116.8 nA, +84 LSB
     def test_larger_red(self):
@@ -103,21 +104,49 @@ class KnownAnswers(unittest.TestCase):
         self.assertEqual(results, {})
         self.assertEqual(len(failures), 2)
         self.assertTrue(all("code 0" in failure and "array ends" in failure for failure in failures))
-        self.assertEqual(model.calls, [("ox", 0), ("red", 0)])
+        self.assertEqual(model.calls, [(window, code) for window in ("ox", "red") for code in (16, 8, 4, 2, 1, 0)])
 
     def test_beyond_array(self):
         for window, background in (("ox", 2.60e-6), ("red", -2.60e-6)):
             model = StandIn()
             with self.assertRaisesRegex(trim.NotTrimmable, "code 31 .* array ends"):
                 trim.trim_window(window, background, model, quiet)
-            self.assertEqual([code for _, code in model.calls], list(range(32)))
+            self.assertEqual([code for _, code in model.calls], [16, 24, 28, 30, 31])
 
     # 40 nA from X: code 0 reads -40 nA and code 1 +40 nA, both over range
     def test_half_step(self):
         model = StandIn()
         with self.assertRaisesRegex(trim.NotTrimmable, "either side"):
             trim.trim_window("ox", 40e-9, model, quiet)
-        self.assertEqual(model.calls, [("ox", 0), ("ox", 1)])
+        self.assertEqual(model.calls, [("ox", code) for code in (16, 8, 4, 2, 1, 0)])
+
+
+# ------------------------------------------------------------------ cases
+# The worst residual of each window over the cases, in both orders: case A
+# leaves ox -17.97 and red -10.78 nA, case B ox -2.81 and red +13.12 nA.
+class Cases(unittest.TestCase):
+
+    def figures(self, cases):
+        lines, failures = trim.trim_cases(cases, StandIn(), quiet)
+        return dict(line.split(" = ") for line in lines), failures
+
+    def test_worst_both_orders(self):
+        case_a = {"ox": 1.13e-6, "red": -0.71e-6}
+        case_b = {"ox": 0.71e-6, "red": -1.13e-6}
+        for cases in ([case_a, case_b], [case_b, case_a]):
+            figures, failures = self.figures(cases)
+            self.assertEqual(failures, [])
+            self.assertAlmostEqual(float(figures["residual_ox_na"]), 115*0.15625, places=3)
+            self.assertAlmostEqual(float(figures["residual_red_na"]), 84*0.15625, places=3)
+        self.assertEqual(figures["code_ox_1"], "9")
+        self.assertEqual(figures["code_ox_2"], "14")
+
+    # a window that fails in one case prints no residual, the other window does
+    def test_failed_window_has_no_figure(self):
+        figures, failures = self.figures([{"ox": 1.13e-6, "red": -0.71e-6}, {"ox": 2.60e-6, "red": -1.13e-6}])
+        self.assertEqual(len(failures), 1)
+        self.assertNotIn("residual_ox_na", figures)
+        self.assertAlmostEqual(float(figures["residual_red_na"]), 84*0.15625, places=3)
 
 
 # ------------------------------------------------------------------ bad inputs

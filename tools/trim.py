@@ -22,11 +22,16 @@ POLARITY = {"ox": +1, "red": -1}
 # Electrode of 2.5 nF at the ends of the scan rates. The ox window takes the
 # charging current of a 400 V/s sweep (1.0 uA) and 0.1 uA of surface
 # oxidation, drawn from X. The red window takes that of a 200 V/s sweep
-# (0.5 uA) and 0.13 uA of reduction, into X. The two magnitudes and their
-# nominal codes (14 and 8) differ, and the nominal residuals (+20 and -10 nA)
-# lie well inside the limit, so that the bench reads the procedure and not
-# the half step at which a code lands on 40 nA.
-BENCH_BACKGROUNDS = {"ox": 1.10e-6, "red": -0.63e-6}
+# (0.5 uA) and 0.13 uA of reduction, into X. The second pair lies near the
+# top of each array (nominal codes 29 and 28), which the procedure must reach
+# as well. In each pair the magnitudes and nominal codes differ, and the
+# nominal residuals (+20 and -10 nA, then 10 nA each) lie well inside the
+# limit, so that the bench reads the procedure and not the half step at which
+# a code lands on 40 nA.
+BENCH_BACKGROUNDS = [
+    {"ox": 1.10e-6, "red": -0.63e-6},
+    {"ox": 2.33e-6, "red": -2.25e-6},
+]
 
 Reading = collections.namedtuple("Reading", "code residual_na saturated")
 Trim = collections.namedtuple("Trim", "window code residual_na steps")
@@ -69,31 +74,39 @@ def describe(result):
 
 
 # ------------------------------------------------------------------ procedure
-# One window, from code 0, a code at a time against the sign of the reading.
-# The code only ever moves one way, so at most 32 conversions are made.
-def trim_window(window, background, convert, log=print):
-    polarity = POLARITY[window]
-    code = 0
-    direction = 0
-    steps = 0
-    for _ in range(CODE_MAX + 1):
-        result = reading(convert(window, code, background))
-        steps += 1
-        log("trim %s: code %d reads %s" % (window, code, describe(result)))
-        if not result.saturated and abs(result.residual_na) <= LIMIT_NA:
-            return Trim(window, code, result.residual_na, steps)
+# Successive approximation, MSB first: a bit is kept while the array with it
+# is still short of the background. The array is monotonic, so the answer is
+# the code found or the one above it, whichever reads within the limit; at
+# most seven conversions are made.
+def short_of(window, result):
+    return result.code <= 0 if POLARITY[window] > 0 else result.code >= 0
 
-        # a positive reading is too much current into X
-        wanted = -polarity if result.code > 0 else polarity
-        if direction and wanted != direction:
-            raise NotTrimmable("%s: codes %d and %d lie either side of the background and neither reads within %g nA"
-                               % (window, code - direction, code, LIMIT_NA))
-        if not 0 <= code + wanted <= CODE_MAX:
-            raise NotTrimmable("%s: code %d reads %s and the array ends there"
-                               % (window, code, describe(result)))
-        direction = wanted
-        code += wanted
-    raise NotTrimmable("%s: no code within %g nA in %d conversions" % (window, LIMIT_NA, CODE_MAX + 1))
+
+def trim_window(window, background, convert, log=print):
+    readings = {}
+
+    def read(code):
+        if code not in readings:
+            readings[code] = reading(convert(window, code, background))
+            log("trim %s: code %d reads %s" % (window, code, describe(readings[code])))
+        return readings[code]
+
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if short_of(window, read(code | bit)):
+            code |= bit
+
+    candidates = [c for c in (code, code + 1) if c <= CODE_MAX]
+    within = [c for c in candidates if not read(c).saturated and abs(read(c).residual_na) <= LIMIT_NA]
+    if within:
+        best = min(within, key=lambda c: abs(read(c).residual_na))
+        return Trim(window, best, read(best).residual_na, len(readings))
+    if code == 0 and not short_of(window, read(0)):
+        raise NotTrimmable("%s: code 0 reads %s and the array ends there" % (window, describe(read(0))))
+    if code == CODE_MAX:
+        raise NotTrimmable("%s: code %d reads %s and the array ends there" % (window, CODE_MAX, describe(read(CODE_MAX))))
+    raise NotTrimmable("%s: codes %d and %d lie either side of the background and neither reads within %g nA"
+                       % (window, code, code + 1, LIMIT_NA))
 
 
 # Both windows are trimmed, even when the first fails, so that the log holds
@@ -118,6 +131,33 @@ def model_converter(parameters, directory):
     return convert
 
 
+# ------------------------------------------------------------------ cases
+# Figure lines of every case, then the largest residual of each window over
+# the cases. A window that failed in any case prints no residual, so that its
+# row fails.
+def trim_cases(cases, convert, log=print):
+    lines = []
+    worst = {}
+    failures = []
+    for number, backgrounds in enumerate(cases, 1):
+        suffix = "" if len(cases) == 1 else "_%d" % number
+        for window in ("ox", "red"):
+            lines.append("background_%s%s_na = %.2f" % (window, suffix, backgrounds[window]*1e9))
+        results, case_failures = trim(backgrounds, convert, log)
+        failures += case_failures
+        for window, result in sorted(results.items()):
+            lines.append("code_%s%s = %d" % (window, suffix, result.code))
+            lines.append("steps_%s%s = %d" % (window, suffix, result.steps))
+            lines.append("residual_%s%s_signed_na = %.4f" % (window, suffix, result.residual_na))
+            worst[window] = max(worst.get(window, 0.0), abs(result.residual_na))
+
+    failed = {failure.split(":")[0] for failure in failures}
+    for window in ("ox", "red"):
+        if window in worst and window not in failed:
+            lines.append("residual_%s_na = %.4f" % (window, worst[window]))
+    return lines, failures
+
+
 # ------------------------------------------------------------------ main
 def main(arguments):
     parser = argparse.ArgumentParser(description="DAC code trim on the channel model")
@@ -135,28 +175,22 @@ def main(arguments):
             if not directory:
                 raise ModelError("SIGNOFF_DIR is not set")
             parameters = model_run.corner_parameters(directory)
-            backgrounds = dict(BENCH_BACKGROUNDS)
+            cases = [dict(pair) for pair in BENCH_BACKGROUNDS]
         else:
             if options.parameters is None or options.ox_background is None or options.red_background is None:
                 parser.error("--parameters, --ox-background and --red-background are needed without --bench")
             directory = options.directory
             parameters = options.parameters
-            backgrounds = {"ox": options.ox_background, "red": options.red_background}
+            cases = [{"ox": options.ox_background, "red": options.red_background}]
         os.makedirs(directory, exist_ok=True)
+        convert = model_converter(parameters, directory)
 
-        for window in ("ox", "red"):
-            print("background_%s_na = %.2f" % (window, backgrounds[window]*1e9))
-        results, failures = trim(backgrounds, model_converter(parameters, directory))
+        lines, failures = trim_cases(cases, convert)
     except ModelError as error:
         print("trim: %s" % error, file=sys.stderr)
         return 1
 
-    for window in ("ox", "red"):
-        if window in results:
-            result = results[window]
-            print("code_%s = %d" % (window, result.code))
-            print("steps_%s = %d" % (window, result.steps))
-            print("residual_%s_na = %.4f" % (window, abs(result.residual_na)))
+    print("\n".join(lines))
     for failure in failures:
         print("trim: not trimmable, %s" % failure, file=sys.stderr)
     return 1 if failures else 0
