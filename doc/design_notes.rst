@@ -595,6 +595,24 @@ the schematic unless stated.
     the channel's netlist and is not built (signoff/pending,
     range_change_mid_frame).
 
+33. SNR of the coarse range on the model (stretch row, unmet). The snr bench
+    converts a 150 nA sine of 898.4 Hz (23 periods in 256 frames of
+    100 us, about the content of a redox peak at 400 V/s) in the coarse
+    range, with the ox window on at code 0 because fscv_ctrl converts only
+    inside a window. It read 23.9, 24.5 and 24.6 dB at typical, slow_cold
+    and fast_hot (`signoff sim signoff/fscv.toml snr --corner C`, model on
+    block parameters), against the 45 dB of the stretch row. The input is
+    integrated over the whole frame, but phase B de-integrates only with the
+    sign taken at its first cycle. In a frame where the input changes sign
+    during phase B, the plate then drifts the way that the reference cannot
+    follow, and up to about 15 LSB is carried into the next frame. No charge
+    is lost, so the error is shaped like a first difference and grows with
+    frequency. Model runs on the ideal parameters of tests/cases, outside
+    CI, over 128 frames read 40.0, 38.2, 33.1, 29.1, 24.9 and 23.5 dB at
+    156, 234, 391, 547, 859 and 1016 Hz. A reference of either sign in
+    phase B (a third state of the gating) would take this out and is not
+    built.
+
 3 Open problems
 ===============
 
