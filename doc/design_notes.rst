@@ -600,8 +600,7 @@ the schematic unless stated.
     100 us, about the content of a redox peak at 400 V/s) in the coarse
     range, with the ox window on at code 0 because fscv_ctrl converts only
     inside a window. It read 23.9, 24.5 and 24.6 dB at typical, slow_cold
-    and fast_hot (`signoff sim signoff/fscv.toml snr --corner C`, model on
-    block parameters), against the 45 dB of the stretch row. The input is
+    and fast_hot (CI 5d37082, model on block parameters), against the 45 dB of the stretch row. The input is
     integrated over the whole frame, but phase B de-integrates only with the
     sign taken at its first cycle. In a frame where the input changes sign
     during phase B, the plate then drifts the way that the reference cannot
