@@ -14,7 +14,10 @@ fscv whole channel, fine range, DC input at DAC code zero
 * Without a background the electrode settles in a few of its 12.5 us time
 * constants, so the hold before release is 32 cycles at code zero.
 .param trst   = {code > 0 ? 128*tclk : 32*tclk}
-.param tstart = {(trst/tclk + 2.5)*tclk}
+* fscv_ctrl starts the first frame after a hold SETTLE_COARSE (40) or
+* SETTLE_FINE (104) cycles after the boundary
+.param settle = {coarse > 0.5 ? 40 : 104}
+.param tstart = {(trst/tclk + 2.5 + settle)*tclk}
 .param fs     = {coarse > 0.5 ? 175n : 40n}
 .param lsb    = {coarse > 0.5 ? 350n/256 : 80n/512}
 .param nfr    = {coarse > 0.5 ? 256 : 512}

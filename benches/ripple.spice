@@ -10,7 +10,7 @@ fscv whole channel, supply ripple on vdd or vdd3 during a fine conversion
 .param rail   = 2
 .param coarse = 0
 .param tclk   = 390.625n
-* The hold before release settles the initial state only; the late hold of
+* The hold before release settles the initial state only; the wait before
 * the first frame settles the background. 128 cycles here read the same
 * corrected frames within 0.15 LSB.
 .param trst   = {32*tclk}
@@ -18,7 +18,10 @@ fscv whole channel, supply ripple on vdd or vdd3 during a fine conversion
 .param lsb    = {80n/512}
 .param fs     = {40n}
 .param nfr    = 512
-.param tstart = {(trst/tclk + 2.5)*tclk}
+* fscv_ctrl starts the first frame after a hold SETTLE_COARSE (40) or
+* SETTLE_FINE (104) cycles after the boundary
+.param settle = {coarse > 0.5 ? 40 : 104}
+.param tstart = {(trst/tclk + 2.5 + settle)*tclk}
 .param trip   = {tstart + 2*nfr*tclk}
 .param tend   = {tstart + 3*nfr*tclk + tclk}
 .param rip1   = {rail < 1.5 ? 50m : 0}

@@ -11,7 +11,7 @@ fscv whole channel, scan with background subtraction and a dopamine step
 .param window = 0
 .param iin    = 0
 .param tclk   = 390.625n
-* The hold before release settles the initial state only; the late hold of
+* The hold before release settles the initial state only; the wait before
 * the first frame settles the background. 128 cycles here read the same
 * corrected frames within 0.15 LSB.
 .param trst   = {32*tclk}
@@ -23,7 +23,10 @@ fscv whole channel, scan with background subtraction and a dopamine step
 .param lsb    = {coarse > 0.5 ? 350n/256 : 80n/512}
 .param fs     = {coarse > 0.5 ? 175n : 40n}
 .param nfr    = {coarse > 0.5 ? 256 : 512}
-.param tstart = {(trst/tclk + 2.5)*tclk}
+* fscv_ctrl starts the first frame after a hold SETTLE_COARSE (40) or
+* SETTLE_FINE (104) cycles after the boundary
+.param settle = {coarse > 0.5 ? 40 : 104}
+.param tstart = {(trst/tclk + 2.5 + settle)*tclk}
 .param tda    = {tstart + 2*nfr*tclk}
 .param tend   = {tstart + 3*nfr*tclk + tclk}
 .include $ROOT/benches/fixture.spice

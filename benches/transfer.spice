@@ -9,7 +9,10 @@ fscv whole channel, transfer at 0.9 of full scale in either range
 * Without a background the electrode settles in a few of its 12.5 us time
 * constants, so the hold before release is 32 cycles.
 .param trst   = {32*tclk}
-.param tstart = {(trst/tclk + 2.5)*tclk}
+* fscv_ctrl starts the first frame after a hold SETTLE_COARSE (40) or
+* SETTLE_FINE (104) cycles after the boundary
+.param settle = {coarse > 0.5 ? 40 : 104}
+.param tstart = {(trst/tclk + 2.5 + settle)*tclk}
 .param fs     = {coarse > 0.5 ? 175n : 40n}
 .param lsb    = {coarse > 0.5 ? 350n/256 : 80n/512}
 .param nfr    = {coarse > 0.5 ? 256 : 512}

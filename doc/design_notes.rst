@@ -14,11 +14,12 @@ still on the input side of the threshold. The code is the number of such
 cycles, so the input is Iref k / 2N. The integrator is never reset, and the
 residue of one frame is carried into the next.
 
-In the frame that follows a hold, hold stays on for the first quarter of the
-frame (128 cycles fine, 64 coarse), so that a DAC code taken at the frame
-boundary is steered to X while the follower still holds it, and the release
-transient settles within a frame that is not read (rtl/fscv_ctrl.sv). Its
-count is not a reading and valid stays low.
+After a hold, the frame that converts first starts 104 cycles (fine) or 40
+cycles (coarse) after the boundary at which the window is taken, and hold
+stays on for its first 24 cycles. A DAC code taken at the boundary is thus
+steered to X for 128 or 64 cycles while the follower still holds it, and the
+frame ends with the electrode where a converting frame leaves it (note 34,
+rtl/fscv_ctrl.sv). Its count is not a reading and valid stays low.
 
 2 Design changes
 ================
@@ -225,9 +226,10 @@ the schematic unless stated.
 17. Release at a high DAC code. dc_fine with code 31 against a 2.48 uA
     background and 10 nA left read -97 for -64 with a late hold of 32
     cycles, because the follower holds X about 4 mV below VCM and the
-    electrode keeps some 10 pC. The late hold now lasts a quarter frame
-    (LATE_FINE and LATE_COARSE of fscv_ctrl), about four electrode time
-    constants with the DAC already on X, inside the frame that is not read.
+    electrode keeps some 10 pC. The late hold was made a quarter frame,
+    about four electrode time constants with the DAC already on X, inside
+    the frame that is not read (split in note 34 into a wait before that
+    frame and 24 cycles of hold inside it, with the same total).
     The run then read -92, -105 and -103 (`signoff sim signoff/fscv.toml
     dc_fine --corner typical --at iin=-10n --at code=31`, comparator of note
     4). The remaining 39 LSB are the DAC's static error at full code (0.25 %
@@ -555,7 +557,7 @@ the schematic unless stated.
       835 join such nets, worth about 2 % of a run at the 8 % that all of
       them cost (an estimate, not run): not made.
     - A valid first frame after a release was not tried: that frame holds
-      X for its first quarter by design (section 1), so it needs a change in
+      X for its first cycles by design (section 1), so it needs a change in
       the hold logic and the release rows.
 
     CI 5b7b381, with eight-high units and the inverters, took 206 CPU
@@ -612,6 +614,54 @@ the schematic unless stated.
     phase B (a third state of the gating) would take this out and is not
     built.
 
+34. First frame after a hold near full scale. With the transfer cases at
+    +-0.95 of full scale, the coarse transfer at +0.95 at fast_hot read
+    frames 96 and 127 for 121.6 (4.2 % of full scale against 3 %, corrected
+    120.7), and +0.9 read 119 (2.97 %), on the decks of commit 0088506
+    (`signoff sim signoff/fscv.toml transfer --corner fast_hot --at coarse=1
+    --at frac=0.95`, DAC extracted). The integrator carries its current
+    with I/Gm across its inputs, so X sits about I/Gm above VCM in hold and
+    in phase A and below VCM while the reference runs in phase B, and the
+    double layer follows through 2.5 nF and Rs + 1/Gm (about 17 us). A
+    converting frame ends with the double layer below VCM and takes that
+    charge up again in its phase A. The first frame after a hold released
+    hold a quarter frame in, so it integrated 64 coarse cycles less, ended
+    phase B in a long balance and left the double layer near VCM. The first
+    valid frame then did not take that charge up and read high, most at
+    fast_hot, where Gm is lowest (int_gm_x).
+
+    A frame after a hold now starts 104 (fine) or 40 (coarse) cycles after
+    the boundary at which the window is taken, under the follower with the
+    DAC on X, and releases hold 24 cycles in (SETTLE_FINE, SETTLE_COARSE
+    and LATE of fscv_ctrl). The DAC keeps its 128 or 64 cycles under the
+    follower (note 17), and the 24 cycles of input that the frame misses
+    match the charge that the double layer takes up in a phase A, about
+    1.5 Cdl/Gm of input time, so the frame ends as a converting frame does.
+    On the real-number model with Gm, Cint and Cx set to each corner's, the
+    double layer's share of the first valid frame over +-0.25 to +-0.98 of
+    full scale in both ranges was 1.6 LSB at most, against 5.1 (coarse) and
+    6.0 LSB (fine) with the quarter-frame hold. With fast_hot's Gm, Rs from
+    2.5 to 10 kOhm and Cdl of 1.25 or 2.5 nF, it stayed within 1.5 LSB up to
+    +-0.95 of full scale (5.6 with the quarter frame). With 5 nF, twice the
+    specification's electrode, and Rs of 5 kOhm or less, the first frame
+    overflows above 0.9 of full scale and the share reaches 4.9 LSB (11.3
+    with the quarter frame). Each channel run is 40 or 104 cycles longer.
+
+    Because the first frame after a hold now converts like any other, it
+    can overflow close to full scale as well, and a hold after that
+    overflow would repeat without end (second review, case 1). An overflow
+    in the first frame after a hold or a range change therefore no longer
+    holds the channel. The logic bench holds the case.
+
+
+    - Hold released 24 cycles into the frame that starts at the boundary,
+      without the wait: the same share on steady inputs, but at code 31 the
+      charge that the DAC moves onto the electrode reached the integrator,
+      and fine -35 nA read -255 in two frames (model): not kept.
+    - 20 cycles of hold in the frame: the first fine frame overflowed at
+      0.98 of full scale. 28 and 32 cycles: up to 2.3 and 2.7 LSB (model):
+      not kept.
+
 3 Open problems
 ===============
 
@@ -622,19 +672,13 @@ with its figure.
   samples (limit 3 mV) after three attempts (note 15).
 - The follower holds X 4.4 to 5.6 mV from VCM at 3 uA (hold_x_error). A
   single-stage OTA as follower needs I/Gm across its inputs, so 1 mV at
-  3 uA needs 3 mS, five times the pair's Gm. The quarter-frame late hold
-  absorbs the charge that this parks on the electrode (note 17).
+  3 uA needs 3 mS, five times the pair's Gm. The 128 or 64 cycles of hold
+  with the DAC on X before the integrator takes X absorb the charge that
+  this parks on the electrode (notes 17 and 34).
 - Gm at X is 0.548 mS at fast_hot (int_gm_x). A tail of 136 um met it in
   note 26, but that change was not kept.
 - At the ff_rc_high crossing the cmp_channel bench makes one wrong decision
   at 5 mV, right after a 145 mV step (note 14).
-
-transfer_error is met at its limit, 2.97 % at coarse +0.9 at slow_cold and
-fast_hot. The frame read is the first after the discarded one, and the
-double layer gives up some 3.4 LSB in it (note 27), while the corrected code
-is within 0.11 LSB of the input. A circuit change that moves such a code by
-one will miss the row, as supply_ripple on vdd3 was missed by the shorter
-DAC stacks of note 30.
 
 CI takes 206 CPU minutes, under 240 but over the 180 that a machine of 2
 cores needs. The model's transistor conversions at three corners will add

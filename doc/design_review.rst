@@ -102,11 +102,11 @@ what was built.
      - coverage
    * - 1
      - A steady input near coarse full scale overflows the first frame after hold, which is then held again, without end.
-     - The frame after a hold releases hold a quarter frame late (64 cycles coarse), so its input is integrated over 64 cycles less than the reference can remove.
-     - row transfer_near_full_scale (coarse, 0.98 of full scale, both signs)
+     - An overflow in the first frame after a hold or a range change does not hold the channel, so the next frame converts and reports ovr if the input is over range.
+     - row transfer_near_full_scale (coarse, 0.98 of full scale, both signs); logic bench case
    * - 2
      - Connecting the DAC at the moment of release moves X and overflows the first frame on every retry.
-     - The DAC is steered to X at the frame boundary while hold is still on for a quarter frame; the DAC stays connected in a hold after ovr.
+     - The DAC is steered to X at the frame boundary, and the first frame after a hold starts 104 (fine) or 40 (coarse) cycles later with hold on for its first 24 cycles; the DAC stays connected in a hold after ovr.
      - row release_at_full_code (code 31 against 2.48 uA)
    * - 3
      - The ripple bench runs at code 0 and cannot see ripple through the DAC.
@@ -227,3 +227,21 @@ test that covers it.
      - area of an implantable channel
      - No repair. Four-high stacks of W=1.6 L=20 units were drawn (0.118 mm2, noise 132 pA at fast_hot for 128) and not kept, because the fine code under vdd3 ripple moved by 0.75 LSB corrected against 0.59 and supply_ripple read 3 LSB at fast_hot (design note 30). Two-high stacks gave 146 pA at typical.
      - none; the next drawn blocks are judged against it
+
+5 Cases found after the landings
+================================
+
+Faults found after the landings are held below with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - case
+     - failing case
+     - as built
+     - coverage
+   * - S1
+     - Coarse +0.95 of full scale read 127 for 121.6 at fast_hot, the double layer's charge reaching the first reading.
+     - A frame after a hold starts 40 or 104 cycles late, releasing hold at 24 (note 34).
+     - row transfer_error

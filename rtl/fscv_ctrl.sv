@@ -4,8 +4,9 @@
 `timescale 1ns / 1ns
 
 module fscv_ctrl #(
-  parameter int LATE_FINE   = 128,
-  parameter int LATE_COARSE = 64
+  parameter int SETTLE_FINE   = 104,
+  parameter int SETTLE_COARSE = 40,
+  parameter int LATE          = 24
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -42,63 +43,72 @@ module fscv_ctrl #(
   logic       sign_q;
   logic [8:0] cycle_q;
   logic [8:0] count_q;
+  logic [6:0] settle_q;
 
   wire [8:0] half      = range_q ? 9'd128 : 9'd256;
   wire [8:0] last      = range_q ? 9'd255 : 9'd511;
   wire       boundary  = (cycle_q == last);
   wire       saturated = (count_q == half);
 
-  // next frame
+  // next frame; an overflow holds the channel for a frame, except in the first
+  // frame after a hold or a range change, which converts like any other and
+  // so overflows close to full scale too
   wire window    = win_ox | win_red;
-  wire run_next  = window & ~(run_q & saturated);
+  wire run_next  = window & ~(run_q & saturated & ~fresh_q);
   wire late_next = run_next & ~run_q;
 
-  // next cycle
-  wire [8:0] cycle_next = boundary ? 9'd0 : cycle_q + 9'd1;
+  // next cycle, which stands still while a frame after a hold settles
+  wire       settling   = (settle_q != 7'd0);
+  wire [8:0] cycle_next = boundary ? 9'd0 : settling ? cycle_q : cycle_q + 9'd1;
   wire       phase_b    = ~boundary & (cycle_next >= half);
   wire       sign_next  = (cycle_next == half) ? ~cmp : sign_q;
   wire       ref_next   = run_q & phase_b & (sign_next ? ~cmp : cmp);
 
   always_ff @(posedge clk or negedge rst_q_n)
     if (!rst_q_n) begin
-      range_q <= 1'b0;
-      run_q   <= 1'b0;
-      late_q  <= 1'b0;
-      fresh_q <= 1'b1;
-      sign_q  <= 1'b0;
-      cycle_q <= 9'd511;
-      count_q <= 9'd0;
-      phi_s1  <= 1'b0;
-      phi_s2  <= 1'b0;
-      src_b   <= 5'd0;
-      snk_b   <= 5'd0;
+      range_q  <= 1'b0;
+      run_q    <= 1'b0;
+      late_q   <= 1'b0;
+      fresh_q  <= 1'b1;
+      sign_q   <= 1'b0;
+      cycle_q  <= 9'd511;
+      count_q  <= 9'd0;
+      settle_q <= 7'd0;
+      phi_s1   <= 1'b0;
+      phi_s2   <= 1'b0;
+      src_b    <= 5'd0;
+      snk_b    <= 5'd0;
     end else if (boundary) begin
-      range_q <= coarse;
-      run_q   <= run_next;
-      late_q  <= late_next;
-      fresh_q <= late_next | ~run_next | (coarse != range_q);
-      sign_q  <= 1'b0;
-      cycle_q <= 9'd0;
-      count_q <= 9'd0;
-      phi_s1  <= win_ox;
-      phi_s2  <= win_red;
-      src_b   <= code_ox;
-      snk_b   <= code_red;
+      range_q  <= coarse;
+      run_q    <= run_next;
+      late_q   <= late_next;
+      fresh_q  <= late_next | ~run_next | (coarse != range_q);
+      sign_q   <= 1'b0;
+      cycle_q  <= 9'd0;
+      count_q  <= 9'd0;
+      settle_q <= ~late_next ? 7'd0 : coarse ? 7'(SETTLE_COARSE) : 7'(SETTLE_FINE);
+      phi_s1   <= win_ox;
+      phi_s2   <= win_red;
+      src_b    <= code_ox;
+      snk_b    <= code_red;
     end else begin
-      sign_q  <= sign_next;
-      cycle_q <= cycle_next;
-      count_q <= count_q + {8'd0, ref_next};
+      sign_q   <= sign_next;
+      cycle_q  <= cycle_next;
+      count_q  <= count_q + {8'd0, ref_next};
+      if (settling) settle_q <= settle_q - 7'd1;
     end
 
-  // Hold stays on for the first LATE_FINE (LATE_COARSE) cycles of a frame that
-  // follows a hold. The DAC is then steered to X under the follower, and the
-  // charge that the follower parked on the electrode decays for about four
-  // electrode time constants before the integrator takes X.
-  wire [8:0] late = range_q ? 9'(LATE_COARSE) : 9'(LATE_FINE);
+  // A frame that follows a hold starts SETTLE_FINE (SETTLE_COARSE) cycles
+  // late, with the DAC already steered to X under the follower, so that the
+  // charge parked on the electrode decays before the integrator takes X.
+  // Hold then stays on for the first LATE cycles of the frame. The input
+  // charge missed there matches what the double layer takes up in a phase A,
+  // about 1.5 Cdl/Gm of input, so the frame ends with the electrode where a
+  // converting frame leaves it and the next frame reads right.
   always_ff @(posedge clk or negedge rst_q_n)
     if (!rst_q_n) hold <= 1'b1;
     else          hold <= boundary ? ~run_next | late_next
-                                   : ~run_q | (late_q & (cycle_next < late));
+                                   : ~run_q | (late_q & (cycle_next < 9'(LATE)));
 
   always_ff @(posedge clk or negedge rst_q_n)
     if (!rst_q_n) begin

@@ -20,7 +20,7 @@ proc write_table {name words args} {
     array set opt {nfr 512 lsb 156.25e-12 fs 40e-9 iin 10e-9 ida 0 release {} ovr 0 vdd 1.8 drop {} garble 0 nfm {}
                    held {} parked {} xmove {} cint 20e-12 cx 40e-12 cdl 2.5e-9 garble_state 0}
     array set opt $args
-    if {$opt(release) eq ""} { set opt(release) [expr {$opt(nfr)/4}] }
+    if {$opt(release) eq ""} { set opt(release) 24 }
     set t0  [expr {130.5*$tclk}]
     set q   [expr {$opt(lsb)*$opt(nfr)*$tclk}]
     set vth 0.9
@@ -192,8 +192,8 @@ check "two frames no release" {$status == 0 && [figure $output release_err_lsb] 
 lassign [run_frames dc [write_table dc_nfm_bad {60 64 64 64} nfm 4]] status output
 check "four frames fail"      {$status != 0}
 
-lassign [run_frames transfer [write_table tr_coarse_fine_release {110 115} nfr 256 lsb [expr {350e-9/256}] fs 175e-9 iin [expr {0.9*175e-9}] release 128]] status output
-check "coarse at fine release fails" {$status != 0}
+lassign [run_frames transfer [write_table tr_coarse_quarter_release {110 115} nfr 256 lsb [expr {350e-9/256}] fs 175e-9 iin [expr {0.9*175e-9}] release 64]] status output
+check "release a quarter frame in fails" {$status != 0}
 lassign [run_frames dc [write_table dc_short {60}]] status output
 check "short run fails"       {$status != 0}
 lassign [run_frames nomode [write_table dc_mode {60 64}]] status output

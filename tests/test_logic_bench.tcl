@@ -25,7 +25,7 @@ check "clean design"           {$status == 0 && [figure $output failures] == 0}
 check "clean design counted"   {$clean_checks >= 100000}
 
 # The design itself under another name, with valid tied low: the 16 valid
-# frames around the model and the 10 scripted ones each fail once in the
+# frames around the model and the 11 scripted ones each fail once in the
 # cycle check and once in the frame check.
 set handle [open [file join $root rtl fscv_ctrl.sv]]
 set design [read $handle]
@@ -37,9 +37,9 @@ close $handle
 
 lassign [logic_bench valid_low [file join $cases ctrl_valid_low.sv] $core] status output
 set lines [regexp -all -line {^FAIL } $output]
-check "valid low counted"      {$status == 0 && [figure $output failures] == 52}
+check "valid low counted"      {$status == 0 && [figure $output failures] == 54}
 check "valid low every check"  {[figure $output checks] == $clean_checks}
-check "valid low listed"       {$lines == 52 && [regexp -all -line {^FAIL .*valid is 0, expected 1$} $output] == 52}
+check "valid low listed"       {$lines == 54 && [regexp -all -line {^FAIL .*valid is 0, expected 1$} $output] == 54}
 check "names the frame"        {[string first "FAIL model frame 2: valid is 0, expected 1" $output] >= 0}
 check "names the cycle"        {[string first "FAIL scripted frame 3 cycle 0: valid is 0, expected 1" $output] >= 0}
 

@@ -1135,9 +1135,11 @@ def document(config, rows, curves, pending, report, run, script, layout_image):
     lines += paragraph(
         "Outside both windows, and for one frame after a saturated frame, the channel holds. The follower "
         "drives X from the integrator output and Cint's plate sits at Vth, so the background charge is not "
-        "integrated. In the frame that follows a hold, hold stays on for the first quarter of the frame "
-        "(128 cycles fine, 64 coarse), so that a DAC code taken at the boundary reaches X while the "
-        "follower still holds it. That frame is not a reading. After reset the logic takes coarse and the "
+        "integrated. A window taken after a hold steers its DAC code to X at once, while the follower still "
+        "holds it, and the next frame starts 104 cycles (fine) or 40 cycles (coarse) after that boundary, so "
+        "the frame grid restarts there. Hold stays on for the first 24 cycles of that frame, so that it "
+        "leaves the electrode's double layer where a converting frame does. That frame is not a reading, "
+        "and a saturated count in it does not hold the channel. After reset the logic takes coarse and the "
         "windows at the first frame boundary, three clock edges after rst_n rises.")
     lines += paragraph("Every row is simulated at the corners of the table below, unless its own "
                        "corner list says otherwise.")

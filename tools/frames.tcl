@@ -101,11 +101,11 @@ proc frame_time {table k} {
     return [expr {[first $table p_t0] + $k*[first $table p_nfr]*$tclk + $tclk/2}]
 }
 
-# hold must fall a quarter frame after the first frame boundary (fscv_ctrl's
-# LATE_FINE and LATE_COARSE)
+# hold must fall LATE cycles of fscv_ctrl (24 in either range) after the
+# start of the first frame, p_t0
 proc check_release {table} {
     global tclk
-    set late_cycles [expr {[first $table p_nfr]/4}]
+    set late_cycles 24
     set t0   [first $table p_t0]
     set hold [column $table hold]
     set time [column $table time]

@@ -7,8 +7,9 @@
 // expected outputs of fscv_ctrl, cycle by cycle
 // =============================================================================
 module fscv_ctrl_expect #(
-  parameter int LATE_FINE   = 128,
-  parameter int LATE_COARSE = 64
+  parameter int SETTLE_FINE   = 104,
+  parameter int SETTLE_COARSE = 40,
+  parameter int LATE          = 24
 ) (
   input logic       clk,
   input logic       rst_n,
@@ -29,7 +30,8 @@ module fscv_ctrl_expect #(
   int cycle;
   int length;
   int count;
-  bit range, running, late, fresh, positive;
+  int settle;
+  bit range, running, late, fresh, positive, opened;
 
   // ---------------------------------------------------------------- frame boundary
   task automatic open_frame();
@@ -49,13 +51,15 @@ module fscv_ctrl_expect #(
     // next frame
     range    = coarse;
     length   = range ? 256 : 512;
-    running  = (win_ox || win_red) && !full;
+    running  = (win_ox || win_red) && !(full && !fresh);
     late     = running && !was_running;
     fresh    = late || changed;
     frame    = frame + 1;
     cycle    = 0;
     count    = 0;
     positive = 1'b0;
+    settle   = late ? (range ? SETTLE_COARSE : SETTLE_FINE) : 0;
+    opened   = 1'b1;
 
     phi_s1     = win_ox;
     phi_s2     = win_red;
@@ -68,12 +72,15 @@ module fscv_ctrl_expect #(
 
   // ---------------------------------------------------------------- within a frame
   // The first cycle of phase B always takes the reference, because the sign
-  // is the side of the threshold that cmp is on at that edge.
+  // is the side of the threshold that cmp is on at that edge. A frame after a
+  // hold stays in its cycle 0 while it settles.
   task automatic next_cycle();
     bit on;
-    valid = 1'b0;
-    cycle = cycle + 1;
-    hold  = !running || (late && cycle < (range ? LATE_COARSE : LATE_FINE));
+    valid  = 1'b0;
+    opened = 1'b0;
+    if (settle > 0) settle = settle - 1;
+    else            cycle  = cycle + 1;
+    hold   = !running || (late && cycle < LATE);
     on    = 1'b0;
     if (running && cycle >= length/2) begin
       if (cycle == length/2) positive = !cmp;
@@ -92,6 +99,8 @@ module fscv_ctrl_expect #(
       cycle      = 511;
       length     = 512;
       count      = 0;
+      settle     = 0;
+      opened     = 1'b0;
       range      = 1'b0;
       running    = 1'b0;
       late       = 1'b0;
@@ -380,7 +389,7 @@ module fscv_ctrl_tb;
     bit    positive;
     who       = $sformatf("model frame %0d", f);
     half      = model_plan_coarse[f] ? 128 : 256;
-    late      = model_plan_coarse[f] ? 64 : 128;
+    late      = (model_plan_coarse[f] ? model_expect.SETTLE_COARSE : model_expect.SETTLE_FINE) + model_expect.LATE;
     word      = code_text(model_dout);
     magnitude = model_dout[7:0];
     positive  = model_dout[8];
@@ -445,7 +454,7 @@ module fscv_ctrl_tb;
              model_expect.phi_s1, model_expect.phi_s2, model_expect.src_b, model_expect.snk_b,
              model_expect.dout, model_expect.valid, model_expect.ovr});
 
-    if (model_expect.frame >= 1 && model_expect.cycle == 0) begin
+    if (model_expect.frame >= 1 && model_expect.opened) begin
       if (model_expect.frame >= 2) model_close(model_expect.frame - 1);
       if (model_expect.frame <= model_frames) model_windows(model_expect.frame, "first cycle");
       model_hold_cycles = 0;
@@ -560,6 +569,10 @@ module fscv_ctrl_tb;
     script_row(1,     0, 0,   3,      2,       0,    10,  0,      HOLD, 0);
     script_row(1,     1, 0,   3,      2,       0,    20,  0,      LATE, 0);
     script_row(1,     1, 0,   3,      2,       1,    20,  1,      RUN,  1);
+    // an overflow in the first frame after a hold converts on
+    script_row(1,     0, 0,   3,      2,       0,    10,  0,      HOLD, 0);
+    script_row(1,     1, 0,   3,      2,       1,   128,  0,      LATE, 0);
+    script_row(1,     1, 0,   3,      2,       1,   100,  0,      RUN,  1);
     // back to fine
     script_row(0,     1, 0,   3,      0,       0,    50,  0,      RUN,  0);
     script_row(0,     1, 0,   3,      0,       0,    50,  0,      RUN,  1);
@@ -642,7 +655,7 @@ module fscv_ctrl_tb;
     logic [8:0] expected;
     who      = $sformatf("scripted frame %0d", f);
     half     = script_plan_coarse[f] ? 128 : 256;
-    late     = script_plan_coarse[f] ? 64 : 128;
+    late     = (script_plan_coarse[f] ? script_expect.SETTLE_COARSE : script_expect.SETTLE_FINE) + script_expect.LATE;
     count    = script_count(f);
     positive = !script_plan_side[f];
     full     = count == half;
@@ -695,7 +708,7 @@ module fscv_ctrl_tb;
              script_expect.phi_s1, script_expect.phi_s2, script_expect.src_b, script_expect.snk_b,
              script_expect.dout, script_expect.valid, script_expect.ovr});
 
-    if (script_expect.frame >= 1 && script_expect.cycle == 0) begin
+    if (script_expect.frame >= 1 && script_expect.opened) begin
       if (script_expect.frame >= 2) script_close(script_expect.frame - 1);
       if (script_expect.frame <= script_frames) script_windows(script_expect.frame, "first cycle");
       script_hold_cycles = 0;

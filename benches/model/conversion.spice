@@ -15,7 +15,10 @@ fscv whole channel, fine range, both DAC arrays on X, for the model comparison
 .param ida      = 0
 .param tclk     = 390.625n
 .param trst     = {32*tclk}
-.param tstart   = {(trst/tclk + 2.5)*tclk}
+* fscv_ctrl starts the first frame after a hold SETTLE_COARSE (40) or
+* SETTLE_FINE (104) cycles after the boundary
+.param settle   = {coarse > 0.5 ? 40 : 104}
+.param tstart   = {(trst/tclk + 2.5 + settle)*tclk}
 .param fs       = 40n
 .param lsb      = {80n/512}
 .param nfr      = 512

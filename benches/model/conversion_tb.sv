@@ -77,7 +77,7 @@ module conversion_tb;
     int  length, magnitude;
     length = range ? 256 : 512;
     lsb    = range ? 350e-9/256 : 80e-9/512;
-    start  = (hold_cycles + 2.5)*TCLK;
+    start  = (hold_cycles + 2.5 + (range ? dut.ctrl.SETTLE_COARSE : dut.ctrl.SETTLE_FINE))*TCLK;
     for (int k = 1; k <= frames; k++) begin
       #(start + k*length*TCLK - 1 - $realtime);
       if (k == 1) begin

@@ -78,7 +78,7 @@ module snr_tb;
     real start;
     int  length, magnitude;
     length = range ? 256 : 512;
-    start  = (hold_cycles + 2.5)*TCLK;
+    start  = (hold_cycles + 2.5 + (range ? dut.ctrl.SETTLE_COARSE : dut.ctrl.SETTLE_FINE))*TCLK;
     for (int k = 1; k <= frames; k++) begin
       #(start + (k*length + 0.5)*TCLK - $realtime);
       magnitude = dout[7:0];
