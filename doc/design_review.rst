@@ -231,7 +231,8 @@ test that covers it.
 5 Cases found after the landings
 ================================
 
-Faults found after the landings are held below with their fixes.
+Faults found after the landings, in sign-off runs or in the documents, are
+held below with their fixes.
 
 .. list-table::
    :header-rows: 1
@@ -245,3 +246,7 @@ Faults found after the landings are held below with their fixes.
      - Coarse +0.95 of full scale read 127 for 121.6 at fast_hot, the double layer's charge reaching the first reading.
      - A frame after a hold starts 40 or 104 cycles late, releasing hold at 24 (note 34).
      - row transfer_error
+   * - S2
+     - A setpoint driven from ground puts VCM's noise and recovery across the double layer, and coarse acts on the references at once. The datasheet said neither.
+     - The pin table and sections 3 and 4 of the datasheet state both conditions.
+     - datasheet

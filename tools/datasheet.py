@@ -1043,12 +1043,15 @@ PINS = [
     ("we", "analog", "working electrode, node X, held at VCM by the integrator"),
     ("re", "analog in", "reference electrode, sensed by the counter amplifier"),
     ("ce", "analog out", "counter electrode, driven by the counter amplifier"),
-    ("vset", "analog in", "scan setpoint, onto which the counter amplifier holds RE"),
-    ("vcm", "analog out", "common-mode voltage, 7/9 of vdd, at which X is held"),
+    ("vset", "analog in", "scan setpoint, driven as vcm - vtri so that the triangle is applied against the vcm "
+                          "pin. The noise, transfer and recovery figures hold only so."),
+    ("vcm", "analog out", "7/9 of vdd behind about 1 MOhm, to be sensed without load by the setpoint's "
+                          "reference"),
     ("iref", "analog in", "1 uA reference current into the pin"),
     ("clk", "in", "2.56 MHz conversion clock (390.625 ns)"),
     ("rst_n", "in", "reset, active low, released through a two-flop synchroniser"),
-    ("coarse", "in", "range select, taken at a frame boundary"),
+    ("coarse", "in", "range select. It switches the de-integration references at once, so the host changes "
+                     "it only in a frame's last cycle. fscv_ctrl takes it for the count at the next boundary."),
     ("win_ox, win_red", "in", "oxidation and reduction windows, taken at a frame boundary"),
     ("code_ox[4:0], code_red[4:0]", "in", "subtraction codes of the source and sink arrays"),
     ("dout[8:0]", "out", "code of the last frame, sign (dout[8], high for current into X) and magnitude"),
@@ -1127,7 +1130,9 @@ def document(config, rows, curves, pending, report, run, script, layout_image):
         "are given in the table below.")
     lines += range_table()
     lines += paragraph(
-        "coarse, win_ox, win_red and both codes are taken at a frame boundary. While win_ox is set, the "
+        "win_ox, win_red and both codes are taken at a frame boundary. coarse switches the de-integration "
+        "references at once and is taken by fscv_ctrl for the count at the next boundary, so the host "
+        "changes it only in the last cycle of a frame. While win_ox is set, the "
         "source array drives code_ox steps of 80 nA into X (phi_s1), and while win_red is set, the sink "
         "array draws code_red steps from X (phi_s2). Code 31 is 2.48 uA. At a boundary dout takes the "
         "frame's sign and count, ovr is set when the count saturated, and valid rises for one clock unless "
@@ -1156,7 +1161,9 @@ def document(config, rows, curves, pending, report, run, script, layout_image):
     lines += paragraph(
         f"The table below gives every row of the specification with its worst figure in the sign-off run "
         f"{run}, the case or corner where it occurs and the number of cases run. The run ended in SIGNOFF "
-        f"{report['verdict']} for {config['name']}. Every channel run takes the DAC from its drawn layout "
+        f"{report['verdict']} for {config['name']}. The whole-channel benches, the noise bench among them, "
+        f"drive vset as vcm - vtri through 1 kOhm, and the noise, transfer and recovery figures hold only "
+        f"for a setpoint driven so. Every channel run takes the DAC from its drawn layout "
         f"(Magic's extraction with its parallel fingers merged) and the other blocks from their "
         f"schematics, and the source column gives what each row simulates. A stretch row is printed and "
         f"gates nothing. A row marked open has no figure in the run.")
