@@ -617,9 +617,10 @@ the schematic unless stated.
 34. First frame after a hold near full scale. With the transfer cases at
     +-0.95 of full scale, the coarse transfer at +0.95 at fast_hot read
     frames 96 and 127 for 121.6 (4.2 % of full scale against 3 %, corrected
-    120.7), and +0.9 read 119 (2.97 %), on the decks of commit 0088506
-    (`signoff sim signoff/fscv.toml transfer --corner fast_hot --at coarse=1
-    --at frac=0.95`, DAC extracted). The integrator carries its current
+    120.7), on the decks of commit 0088506 (`signoff sim
+    signoff/fscv.toml transfer --corner fast_hot --at coarse=1 --at
+    frac=0.95`, DAC extracted), where +0.9 had read 119 (2.97 %, CI
+    5b7b381). The integrator carries its current
     with I/Gm across its inputs, so X sits about I/Gm above VCM in hold and
     in phase A and below VCM while the reference runs in phase B, and the
     double layer follows through 2.5 nF and Rs + 1/Gm (about 17 us). A
@@ -637,7 +638,9 @@ the schematic unless stated.
     follower (note 17), and the 24 cycles of input that the frame misses
     match the charge that the double layer takes up in a phase A, about
     1.5 Cdl/Gm of input time, so the frame ends as a converting frame does.
-    On the real-number model with Gm, Cint and Cx set to each corner's, the
+    On the real-number model (Icarus, outside CI) with Gm at 0.548, 0.632
+    and 0.691 mS and Cint at 17.6, 20 and 22.4 pF for the three corners, the
+    other parameters those of tests/cases/logic_typical_params.txt, the
     double layer's share of the first valid frame over +-0.25 to +-0.98 of
     full scale in both ranges was 1.6 LSB at most, against 5.1 (coarse) and
     6.0 LSB (fine) with the quarter-frame hold. With fast_hot's Gm, Rs from
@@ -653,6 +656,27 @@ the schematic unless stated.
     in the first frame after a hold or a range change therefore no longer
     holds the channel. The logic bench holds the case.
 
+    CI 48e55d0 (schematic, DAC extracted) read the first valid frame as in
+    the table below, both signs at each point, against 121.6 and 115.2
+    (coarse) and 243.2 and 230.4 (fine).
+
+    =========  ======  ================  ================  ===========
+    corner     range   +-0.95, frame 2   +-0.9, frame 2    worst, % FS
+    =========  ======  ================  ================  ===========
+    typical    coarse  122, -123         115, -116         1.09
+    slow_cold  coarse  123, -123         116, -115         1.09
+    fast_hot   coarse  122, -123         117, -116         1.41
+    typical    fine    245, -245         231, -230         0.70
+    slow_cold  fine    245, -245         231, -232         0.70
+    fast_hot   fine    245, -244         232, -230         0.70
+    =========  ======  ================  ================  ===========
+
+    The corrected codes are within 0.21 LSB of the input in every case. At
+    +-0.98 of coarse full scale the first frame read 121 and -122 and the
+    first valid one 127 (with ovr) and -127. The release at code 31 read 0,
+    2 and 2 LSB at typical, slow_cold and fast_hot (0.13, 0.008 and 0.012
+    corrected), against 0 to 1 before, a change of the quantiser's share of
+    a two-frame difference (note 27). CI took 280 CPU minutes.
 
     - Hold released 24 cycles into the frame that starts at the boundary,
       without the wait: the same share on steady inputs, but at code 31 the
@@ -665,7 +689,7 @@ the schematic unless stated.
 3 Open problems
 ===============
 
-The rows below are unmet in CI 5b7b381. Each is listed in signoff/pending
+The rows below are unmet in CI 48e55d0. Each is listed in signoff/pending
 with its figure.
 
 - The comparator's offset under mismatch reaches 3.125 mV in 1 of 30
@@ -680,7 +704,12 @@ with its figure.
 - At the ff_rc_high crossing the cmp_channel bench makes one wrong decision
   at 5 mV, right after a 145 mV step (note 14).
 
-CI takes 206 CPU minutes, under 240 but over the 180 that a machine of 2
-cores needs. The model's transistor conversions at three corners will add
-to it. The discarded first frame is the largest cost left (a third to a
-half of each channel run).
+release_at_full_code is met at 2 LSB, its limit, at slow_cold and
+fast_hot, while its corrected figure is 0.012 LSB or less there. The row
+is a difference of two frames, which the quantiser alone moves by up to
+about 2 LSB (note 27), so a change that moves the residues at the frame
+boundaries can flip it.
+
+CI takes 280 CPU minutes, over the 240 at which a machine of 2 cores would
+finish within 120 minutes. The discarded first frame, with the wait before
+it, is the largest cost left (a third to a half of each channel run).

@@ -103,6 +103,15 @@ class KnownAnswers(unittest.TestCase):
         self.assertEqual(struct.unpack(">II", chunks[b"IHDR"][:8]), (3, 2))
         self.assertEqual(zlib.decompress(chunks[b"IDAT"]), bytes([0, 0, module.BLACK, 0, 0, 0, 0, module.RED]))
 
+    def test_sources_without_cells(self):
+        spec = importlib.util.spec_from_file_location("datasheet", SCRIPT)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        self.assertEqual(module.source_words("logic", {}, "configured"), "RTL in the model, Icarus")
+        self.assertEqual(module.source_words("flow", {}, "configured"), "RTL, OpenROAD sky130hd")
+        with self.assertRaises(module.DatasheetError):
+            module.source_words("nobench", {}, "configured")
+
 
 class BadInputs(unittest.TestCase):
     def assert_fails(self, folder, words):

@@ -28,7 +28,8 @@ BLOCK_NAMES = {
 }
 
 # benches without transistors, and what they run on
-COMMAND_SOURCES = {"reset": "RTL, Icarus", "flow": "RTL, OpenROAD sky130hd"}
+COMMAND_SOURCES = {"reset": "RTL, Icarus", "flow": "RTL, OpenROAD sky130hd",
+                   "logic": "RTL in the model, Icarus"}
 MODEL_BENCHES = {"model", "trim", "snr", "logic"}
 
 CORNER_ORDER = ["typical", "slow_cold", "fast_hot"]

@@ -41,7 +41,7 @@ The blocks are listed in the table below.
 The table gives each row of the specification with its figure. Every row of
 fscv simulates the DAC on its drawn layout (Magic's extraction with its
 fingers merged, section 3) and the other four blocks on their schematics.
-"CI 5b7b381" is `.ci/run` on a clean clone of commit 5b7b381 (section 6),
+"CI 48e55d0" is `.ci/run` on a clean clone of commit 48e55d0 (section 7),
 and the figures are read from its build/signoff/fscv/spec/values.csv and
 the run folders' logs. A figure marked pending is not met and is listed in
 signoff/pending.
@@ -56,43 +56,48 @@ shift within 1 LSB.
 
 | row | limit | value | corrected | corner | source | run |
 |---|---|---|---|---|---|---|
-| dc_fine_error | 2 LSB | 1 LSB (worst of -35, -10, +10, +35 nA) | 0.18 LSB | typical | schematic, DAC extracted | CI 5b7b381 |
-| transfer_error | 3 % of full scale | 2.97 % worst (coarse at +0.9, slow_cold and fast_hot), fine 0.63 to 1.02 % | 0.08 % (0.21 LSB) worst | all three | schematic, DAC extracted | CI 5b7b381 |
-| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.030, 0.029 LSB (30 mismatch samples) | | typical | DAC extracted | CI 5b7b381 |
-| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.038 %, 0.050 % | | all three | DAC extracted | CI 5b7b381 |
-| dac_dnl_source_layout (own, fscv_dac.toml) | 0.5 LSB | 0.0005 LSB worst, no mismatch | | all three | DAC extracted (flat) | CI 5b7b381 |
-| noise_fine | 150 pA | 118.4, 109.7, 128.1 pA (typical, slow_cold, fast_hot); a .noise estimate of a clocked circuit | | all three | schematic, DAC extracted | CI 5b7b381 |
-| supply_ripple | 2 LSB | vdd: 2, 0, 1 LSB; vdd3: 1, 1, 1 LSB (typical, slow_cold, fast_hot) | vdd: 0.11, 0.26, 0.15 LSB; vdd3: 0.21, 0.12, 0.59 LSB | all three | schematic, DAC extracted | CI 5b7b381 |
-| integrator_phase_margin | 60 deg | 65.8 deg worst, both loops and the comparator on transistors | | slow_cold | schematic | CI 5b7b381 |
-| counter_amp_phase_margin | 55 deg | 60.5 deg worst | | fast_hot | schematic | CI 5b7b381 |
-| main_typical | 2 LSB | fine 1 LSB (-31 for -32), coarse 1.43 LSB (-38 for -36.57) | fine 0.12 LSB, coarse 0.17 LSB | typical | schematic, DAC extracted | CI 5b7b381 |
-| main_corners | 3 % of full scale | 1.23 % worst (coarse, fast_hot) | 0.17 LSB worst of both ranges | all three | schematic, DAC extracted | CI 5b7b381 |
-| supply_current | 90 uA | 79.0 uA | | typical | schematic, DAC extracted | CI 5b7b381 |
-| logic_reset_unknown, logic_reset_checked | 0 unknown, 1 or more read | 0 unknown of 156 output bits read | | typical | RTL, Icarus | CI 5b7b381 |
-| flow_route_violations, flow_antenna_violations | 0 | 0, 0 | | typical | RTL, OpenROAD sky130hd | CI 5b7b381 |
-| flow_setup_slow, flow_setup_fast | 0 ns | 222.35, 232.48 ns | | ss_n40C_1v40, ff_n40C_1v95 | RTL, OpenROAD sky130hd | CI 5b7b381 |
-| flow_hold_slow, flow_hold_fast | 0 ns | 1.466, 0.180 ns | | ss_n40C_1v40, ff_n40C_1v95 | RTL, OpenROAD sky130hd | CI 5b7b381 |
+| dc_fine_error | 2 LSB | 1 LSB (worst of -35, -10, +10, +35 nA) | 0.08 LSB | typical | schematic, DAC extracted | CI 48e55d0 |
+| transfer_error | 3 % of full scale | 1.41 % worst (coarse at +0.9, fast_hot), coarse 0.16 to 1.41 %, fine 0.16 to 0.70 % (+-0.9 and +-0.95 of full scale) | 0.09 % (0.11 LSB) worst | all three | schematic, DAC extracted | CI 48e55d0 |
+| dac_dnl_source, dac_dnl_sink | 0.5 LSB | 0.030, 0.029 LSB (30 mismatch samples) | | typical | DAC extracted | CI 48e55d0 |
+| dac_accuracy_source, dac_accuracy_sink | 2 % | 0.038 %, 0.050 % | | all three | DAC extracted | CI 48e55d0 |
+| dac_dnl_source_layout (own, fscv_dac.toml) | 0.5 LSB | 0.0005 LSB worst, no mismatch | | all three | DAC extracted (flat) | CI 48e55d0 |
+| noise_fine | 150 pA | 118.4, 109.7, 128.1 pA (typical, slow_cold, fast_hot); a .noise estimate of a clocked circuit | | all three | schematic, DAC extracted | CI 48e55d0 |
+| supply_ripple | 2 LSB | vdd: 0, 0, 1 LSB; vdd3: 1, 1, 0 LSB (typical, slow_cold, fast_hot) | vdd: 0.04, 0.18, 0.14 LSB; vdd3: 0.39, 0.10, 0.70 LSB | all three | schematic, DAC extracted | CI 48e55d0 |
+| integrator_phase_margin | 60 deg | 65.8 deg worst, both loops and the comparator on transistors | | slow_cold | schematic | CI 48e55d0 |
+| counter_amp_phase_margin | 55 deg | 60.5 deg worst | | fast_hot | schematic | CI 48e55d0 |
+| main_typical | 2 LSB | fine 1 LSB (-31 for -32), coarse 1.57 LSB (-35 for -36.57) | fine 0.06 LSB, coarse 0.06 LSB | typical | schematic, DAC extracted | CI 48e55d0 |
+| main_corners | 3 % of full scale | 1.23 % worst (coarse, typical) | 0.13 LSB worst of both ranges | all three | schematic, DAC extracted | CI 48e55d0 |
+| supply_current | 90 uA | 79.0 uA | | typical | schematic, DAC extracted | CI 48e55d0 |
+| model_agreement | 2 LSB | 1 LSB at each corner | 0.18 LSB worst | all three | model against schematic, DAC extracted | CI 48e55d0 |
+| trim_residual_ox, trim_residual_red | 40 nA | 19.8, 12.2 nA worst | | all three | model against schematic, DAC extracted | CI 48e55d0 |
+| logic_bench_failures, logic_bench_checks | 0 failures, 100 or more checks | 0 failures in 199610 checks | | typical | RTL in the model, Icarus | CI 48e55d0 |
+| logic_reset_unknown, logic_reset_checked | 0 unknown, 1 or more read | 0 unknown of 156 output bits read | | typical | RTL, Icarus | CI 48e55d0 |
+| flow_route_violations, flow_antenna_violations | 0 | 0, 0 | | typical | RTL, OpenROAD sky130hd | CI 48e55d0 |
+| flow_setup_slow, flow_setup_fast | 0 ns | 225.82, 232.90 ns | | ss_n40C_1v40, ff_n40C_1v95 | RTL, OpenROAD sky130hd | CI 48e55d0 |
+| flow_hold_slow, flow_hold_fast | 0 ns | 1.312, 0.164 ns | | ss_n40C_1v40, ff_n40C_1v95 | RTL, OpenROAD sky130hd | CI 48e55d0 |
 
 On steady inputs the corrected code is steadier than the digital one at
-every corner. Over the 12 transfer runs (+-0.9 of full scale, both ranges,
-three corners) the digital code is 0.8 to 3.8 LSB from the input and the
-corrected code 0.005 to 0.21 LSB. Most of the digital error is the first
-frame that is read after the discarded one, in which the double layer still
-gives up some 3 LSB (note 27). At code 31 the first and second valid frames
-differ by 0 or 1 LSB and their corrected codes by 0.002 to 0.007 LSB at the
-three corners. The near-full-scale runs at +-0.98 saturate (ovr), so their
-corrected codes are not readings.
+every corner. Over the 24 transfer runs (+-0.9 and +-0.95 of full scale,
+both ranges, three corners) the digital code is 0.2 to 1.8 LSB from the
+input and the corrected code 0.002 to 0.20 LSB. The first frame after a
+hold starts 40 (coarse) or 104 (fine) cycles after the boundary and
+releases hold 24 cycles in, so that it leaves the electrode's double layer
+where a converting frame does and the first valid frame does not take up
+its charge (design notes, note 34). At code 31 the first and second valid
+frames differ by 0 to 2 LSB and their corrected codes by 0.008 to 0.13 LSB
+at the three corners. The near-full-scale runs at +-0.98 read 127 and -127,
+the positive one with ovr, so their corrected codes are not readings.
 
 Own rows that are met include every count of wrong comparator decisions
 and flips in the channel runs (0 at every corner), the largest X - VCM after
-the release in the scans (0.37 to 0.54 mV), the release at code 31 (0 to 1
-LSB at the three corners), the comparator in the channel's conditions (0
-wrong decisions at 5 mV and above, kick on inp 2.1 mV worst, Vth drift 0.52
-mV), its hysteresis (0.30 to 0.35 mV) and the de-integration ratios under 30
-mismatch samples (sink -0.18 to +0.10 %, source -0.59 to +0.57 %). Pending
-with their figures: the comparator's offset under mismatch (3.125 mV worst
-of 30 against 3 mV), hold_x_error (4.4 to 5.6 mV) and int_gm_x at fast_hot
-(0.548 mS).
+the release in the scans (0.11 and 0.54 mV, fine and coarse), the release at
+code 31 (0 to 2 LSB at the three corners), the comparator in the channel's
+conditions (0 wrong decisions at 5 mV and above, kick on inp 2.1 mV worst,
+Vth drift 0.52 mV), its hysteresis (0.30 to 0.35 mV) and the de-integration
+ratios under 30 mismatch samples (sink -0.18 to +0.10 %, source -0.59 to
++0.57 %). Pending with their figures: the comparator's offset under mismatch
+(3.125 mV worst of 30 against 3 mV), hold_x_error (4.4 to 5.6 mV) and
+int_gm_x at fast_hot (0.548 mS).
 
 The reset test of the conversion logic runs in Icarus (tools/reset_test.sh
 with the testbench tests/reset/fscv_ctrl_reset_tb.sv). Two copies of
@@ -196,24 +201,28 @@ then converts in the model (benches/model/conversion_tb.sv) and on
 transistors (benches/model/conversion.spice, with the DAC extracted), fine
 range, 20 nA of residual, both windows on with code_ox 21 and code_red 10
 and 880 nA drawn from WE, so that the static error of five different bits
-lands in the codes. Each run holds for 32 cycles and converts three frames,
-the first of which is discarded. code_diff_lsb is the larger difference of
-frames 2 and 3.
+lands in the codes. Each run holds for 32 cycles, waits the 104 cycles that
+fscv_ctrl leaves before the first frame after a hold and converts three
+frames, the first of which is discarded. code_diff_lsb is the larger
+difference of frames 2 and 3.
 
 The figures of the model row are given in the table below.
 
-| row | limit | model codes (frames 1, 2, 3) | transistor codes | code_diff_lsb | corner | source | run |
-|---|---|---|---|---|---|---|---|
-| model_agreement | 2 LSB | 87, 115, 116 | 85, 117, 115 | 2 LSB (frame 2) | typical | model against schematic, DAC extracted | `signoff sim signoff/fscv.toml model --corner typical` |
+| row | limit | model codes (frames 1, 2, 3) | transistor codes | code_diff_lsb | corrected | corner | source | run |
+|---|---|---|---|---|---|---|---|---|
+| model_agreement | 2 LSB | 110, 116, 116 | 110, 115, 116 | 1 LSB (frame 2) | 0.18 LSB | typical | model against schematic, DAC extracted | CI 48e55d0 |
+| model_agreement | 2 LSB | 114, 122, 120 | 113, 121, 120 | 1 LSB (frame 2) | 0.17 LSB | slow_cold | model against schematic, DAC extracted | CI 48e55d0 |
+| model_agreement | 2 LSB | 103, 109, 109 | 102, 108, 109 | 1 LSB (frame 2) | 0.04 LSB | fast_hot | model against schematic, DAC extracted | CI 48e55d0 |
 
-Both runs read about 12 LSB below the residual, because the sink array's bits
-run about 0.2 % high on the bias block's references. The residue-corrected
-transistor codes of frames 2 and 3 are 115.67 and 115.50, so most of the
-difference is the charge carried across the frame boundaries. The run took
-8.0 CPU s for the block deck, 24.7 for the comparator deck, 368 for the
-transistor conversion and 3.5 s of wall time for the model. The row sits on
-its limit at typical, and the slow_cold and fast_hot corners have not been
-run yet.
+Both runs read below the 128 LSB of the residual, because the DAC bits in
+use run slightly off on the bias block's references (at typical the source
+bits about 0.04 % low and the sink bits 0.15 % high, by the model's
+parameters of the run, which is 1.8 nA or 11.5 LSB). The corrected codes
+of model and transistors agree within 0.18 LSB, so the digital difference
+is the charge carried across the frame boundaries. At each
+corner the run took 8 to 14 CPU s for the block deck, 22 to 23 for the
+comparator deck, 433 to 450 for the transistor conversion and 3.4 to 3.7 s
+of wall time for the model.
 
 ## 5 Use
 
@@ -252,14 +261,14 @@ doc/fscv_dac_layout.png with the klayout module of $PYTHON_EXE.
 ## 7 Continuous integration
 
 `.ci/run` installs what it needs, builds the logic, draws and extracts the
-DAC and runs `make test`. The last run, on a clean clone of commit 5b7b381
-with nothing else running on the machine, took 31 minutes of wall time on 8
-cores and 206 CPU minutes (user time of `.ci/run`), most of it in the 34
-channel transients of `signoff run`. It ended in SIGNOFF OPEN for fscv, with
-every failing row on the pending list, SIGNOFF PASS for fscv_dac, and "13
-passed, 0 failed". CI 6a329c8 had taken 48 minutes and 297 CPU minutes on a
-machine that ran the same coarse transfer deck about 1.6 times faster
-alone, so the two are not comparable (design notes, note 30). The CPU time
-is under 240 minutes but over the 180 at which a machine of 2 cores would
-finish within 120 minutes. The commit after 5b7b381 changes README.md and
-the design notes only.
+DAC and runs `make test`. The last run, on a clean clone of commit 48e55d0
+with an empty HOME and nothing else running on the machine, took 43 minutes
+of wall time on 8 cores and 280 CPU minutes (user time of `.ci/run`), most
+of it in the 49 channel transients of `signoff run` (26 transfer, 7 dc_fine,
+7 scan, 6 ripple and the model bench's 3). It ended in SIGNOFF OPEN for
+fscv, with every failing row on the pending list, SIGNOFF PASS for
+fscv_dac, and "19 passed, 0 failed". A machine of 2 cores would need about
+140 minutes for it, over the 120 that CI allows. The commits
+after 48e55d0 change the documents, the datasheet script's source name of
+the logic bench and its test, which were run by themselves
+(`python3 tests/test_datasheet.py`, `make readme-check`).
