@@ -108,7 +108,7 @@ after four clock edges in reset, and after the synchroniser has released,
 before the first frame boundary. Every bit must be 0 or 1. The planted fault
 tests/faults/ctrl_valid_not_reset.patch leaves valid out of the reset branch
 and is caught by logic_reset_unknown with 6 unknown bits (signoff's fault
-check in CI 5b7b381). The logic loads coarse, win_ox and win_red at the
+check in CI 48e55d0). The logic loads coarse, win_ox and win_red at the
 first frame boundary, three clock edges after rst_n rises, so the host must
 drive them before it releases reset.
 
@@ -120,7 +120,7 @@ margin. The routed block is then timed with the parasitics of the flow's
 extraction, one Liberty at a time, with 5 % early and late derates, the
 390.625 ns clock and 40 % of the period as the largest delay on every input
 and output. The bench flow of signoff/fscv.toml runs the script, and the
-table gives its figures in CI 5b7b381. Run by hand (`signoff sim
+table gives its figures in CI 48e55d0. Run by hand (`signoff sim
 signoff/fscv.toml flow`) it gave 182 cells (51 registers) on an 86.6 um
 square die and took 96 s of wall time and 2.0 CPU minutes on 2 cores, while
 another run shared the machine.
