@@ -120,10 +120,9 @@ margin. The routed block is then timed with the parasitics of the flow's
 extraction, one Liberty at a time, with 5 % early and late derates, the
 390.625 ns clock and 40 % of the period as the largest delay on every input
 and output. The bench flow of signoff/fscv.toml runs the script, and the
-table gives its figures in CI 48e55d0. Run by hand (`signoff sim
-signoff/fscv.toml flow`) it gave 182 cells (51 registers) on an 86.6 um
-square die and took 96 s of wall time and 2.0 CPU minutes on 2 cores, while
-another run shared the machine.
+table gives its figures in CI 48e55d0. In that run Yosys mapped the block
+to 302 cells (58 registers, 2874 um2) on a 99.9 um square die at 30 %
+utilisation (synth_stat.txt and the floorplan log of the flow's run folder).
 
 ## 3 DAC layout
 
