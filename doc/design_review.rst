@@ -250,3 +250,7 @@ held below with their fixes.
      - A setpoint driven from ground puts VCM's noise and recovery across the double layer, and coarse acts on the references at once. The datasheet said neither.
      - The pin table and sections 3 and 4 of the datasheet state both conditions.
      - datasheet
+   * - S3
+     - A first frame after a hold that saturates leaves its excess on Cint; the next frame counts it with valid high.
+     - The pin table and section 3 state that the host discards that next frame's code.
+     - datasheet

@@ -1056,7 +1056,8 @@ PINS = [
     ("win_ox, win_red", "in", "oxidation and reduction windows, taken at a frame boundary"),
     ("code_ox[4:0], code_red[4:0]", "in", "subtraction codes of the source and sink arrays"),
     ("dout[8:0]", "out", "code of the last frame, sign (dout[8], high for current into X) and magnitude"),
-    ("valid", "out", "one clock high at a frame boundary whose code is a reading"),
+    ("valid", "out", "one clock high at a frame boundary whose code is a reading. The frame after a "
+                     "first frame that saturated carries its excess charge, so its code is not a reading."),
     ("ovr", "out", "the last frame saturated"),
     ("hold", "out", "the channel holds X on the follower"),
 ]
@@ -1145,7 +1146,8 @@ def document(config, rows, curves, pending, report, run, script, layout_image):
         "holds it, and the next frame starts 104 cycles (fine) or 40 cycles (coarse) after that boundary, so "
         "the frame grid restarts there. Hold stays on for the first 24 cycles of that frame, so that it "
         "leaves the electrode's double layer where a converting frame does. That frame is not a reading, "
-        "and a saturated count in it does not hold the channel. After reset the logic takes coarse and the "
+        "and a saturated count in it does not hold the channel, so its excess charge is carried into the next "
+        "frame, whose code the host discards although valid rises. After reset the logic takes coarse and the "
         "windows at the first frame boundary, three clock edges after rst_n rises.")
     lines += paragraph("Every row is simulated at the corners of the table below, unless its own "
                        "corner list says otherwise.")
